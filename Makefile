@@ -1,0 +1,45 @@
+# =============================================================================
+# Makefile  Set-up, tests, benches and sign-off of phorxclock
+# =============================================================================
+PYTHON   ?= /usr/bin/python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/pll.toml
+CORNER   ?= tt
+PACKAGES := python3-numpy python3-pytest python3-matplotlib
+
+.PHONY: all setup build test loop osc bench signoff plots clean
+
+all: build
+
+# Debian packages
+setup:
+	@missing=$$(for p in $(PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || echo $$p; done); \
+	if [ -n "$$missing" ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+
+build: setup
+
+# measurement tests
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# single benches while designing
+loop: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+osc: setup
+	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+bench: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# whole sign-off
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+plots: setup
+	$(PYTHON) -m sim.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+* phorxclock loop bench: transistor loop from a phase step
+* =============================================================================
+* loop.sp  Whole transistor loop, 40 reference cycles
+* =============================================================================
+.include header.spice
+.include cells.spice
+.include parents.spice
+
+* run settings, overridden by params.spice
+.param fref=250e6 tref=20n thold=19n tstop=180n vstart=0.35
+.param band0=1 band1=1 band2=0 sel0=1 sel1=0
+.include params.spice
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+vdd    vdd   0  {vdd}
+vbench vdrv  0  {vdd}
+
+* -----------------------------------------------------------------------------
+* Reference through a source resistance and a clock buffer
+* -----------------------------------------------------------------------------
+vref   refsrc 0  pulse(0 {vdd} {tref} 20p 20p {0.5/fref-20p} {1/fref})
+rref   refsrc refin  100
+xbuf1  refin  refmid vdrv 0 benchinv
+xbuf2  refmid ref    vdrv 0 benchinv
+
+* twin buffer, early edge, gives the buffer delay
+vtwin  twinsrc 0 pulse(0 {vdd} 0.5n 20p 20p {0.5/fref-20p} {1/fref})
+rtwin  twinsrc twinin 100
+xtwin1 twinin  twinmid vdrv 0 benchinv
+xtwin2 twinmid reftwin vdrv 0 benchinv
+xtwin3 reftwin twinload vdrv 0 benchinv
+
+.subckt benchinv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=4
+Np y a vdd vdd pmos_lvt l=20n nfin=4
+.ends benchinv
+
+* -----------------------------------------------------------------------------
+* Static controls through 1 kOhm
+* -----------------------------------------------------------------------------
+vb0   b0s  0 {vdd*band0}
+vb1   b1s  0 {vdd*band1}
+vb2   b2s  0 {vdd*band2}
+vs0   s0s  0 {vdd*sel0}
+vs1   s1s  0 {vdd*sel1}
+vhold hs   0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
+vgo   gos  0 pwl(0 0 50p 0 70p {vdd})
+rb0   b0s  band0 1k
+rb1   b1s  band1 1k
+rb2   b2s  band2 1k
+rs0   s0s  sel0  1k
+rs1   s1s  sel1  1k
+rhold hs   hold  1k
+rgo   gos  go    1k
+
+* -----------------------------------------------------------------------------
+* PLL and its phase loads
+* -----------------------------------------------------------------------------
+xpll ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23
++ fb win band0 band1 band2 sel0 sel1 hold go order0 order1 order2 order3 vdd 0 pll
+cl0  ph0  0 10f
+cl1  ph1  0 10f
+cl2  ph2  0 10f
+cl3  ph3  0 10f
+cl4  ph4  0 10f
+cl5  ph5  0 10f
+cl6  ph6  0 10f
+cl7  ph7  0 10f
+cl8  ph8  0 10f
+cl9  ph9  0 10f
+cl10 ph10 0 10f
+cl11 ph11 0 10f
+cl12 ph12 0 10f
+cl13 ph13 0 10f
+cl14 ph14 0 10f
+cl15 ph15 0 10f
+cl16 ph16 0 10f
+cl17 ph17 0 10f
+cl18 ph18 0 10f
+cl19 ph19 0 10f
+cl20 ph20 0 10f
+cl21 ph21 0 10f
+cl22 ph22 0 10f
+cl23 ph23 0 10f
+
+.ic v(xpll.vctrl)={vstart}
+* Every node gets 10 GOhm to ground: the operating point with the PFD, the
+* counter and the held vctrl does not converge without it (70 pA at most).
+.option rshunt=1e10
+.tran 4p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd) v(twinsrc) v(reftwin) v(ph0) v(win)
+echo PHORX_RUN_COMPLETE
+.endc
+.end

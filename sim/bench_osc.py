@@ -1,0 +1,90 @@
+# =============================================================================
+# bench_osc.py  Tuning, range and ring order, bench osc
+# =============================================================================
+import numpy as np
+
+from sim import deck, measure, operating, waves
+
+TARGET = 4.0e9
+
+
+def phase_order(corner, folder):
+    """Spacing errors of the 24 outputs in their named order, last full period."""
+    data = waves.read_wrdata(folder / "tune.txt")
+    edges = [measure.crossings(data.time, data[f"ph{j}"], corner.vdd / 2, "rise") for j in range(24)]
+    return measure.phase_spacing(edges)
+
+
+def bias_figures(corner, band):
+    params = operating.band_params(band) | {"vtune": f"{corner.vdd / 2:.4f}"}
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "bias_zout.sp", "bias", params)
+    text, cpu = deck.ngspice(folder, minutes=10)
+    data = waves.read_wrdata(folder / "bias_dc.txt")
+    low, high = operating.window(corner)
+    inside = (data["vctrl"] >= low - 1e-6) & (data["vctrl"] <= min(high, 0.46) + 1e-6)
+    gain = np.polyfit(data["vctrl"][inside], data["vbp"][inside], 1)[0]
+    found = deck.measures(text)
+    if "zout_1meg" not in found:
+        raise deck.RunError("the vbp output impedance was not measured")
+    return gain, found["zout_1meg"], found.get("zout_100meg"), cpu
+
+
+def main():
+    corner = deck.corner_from_env()
+    started = deck.cpu_seconds()
+    low, high = operating.window(corner)
+    points = [(band, vctrl) for band in operating.BANDS for vctrl in (low, high)]
+    folders = [deck.prepare(corner, deck.ROOT / "benches" / "tune.sp", f"tune_b{band}_v{vctrl:.3f}",
+                            operating.tune_params(corner, band, vctrl)) for band, vctrl in points]
+    deck.run_all(folders, workers=2)
+
+    # tuning of every band over the window
+    tuning = {}
+    for (band, vctrl), folder in zip(points, folders):
+        data = waves.read_wrdata(folder / "tune.txt")
+        edges = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
+        edges = edges[edges > operating.SETTLE]
+        if len(edges) < 4:
+            raise deck.RunError(f"band {band} at vctrl {vctrl:.3f} V gave {len(edges)} edges")
+        inside = (data.time >= edges[0]) & (data.time <= edges[-1])
+        tuning[band, vctrl] = (measure.frequency(edges), float(np.mean(data["vbp"][inside])))
+
+    bottoms, tops = [], []
+    for band in operating.BANDS:
+        (f_low, vbp_low), (f_high, vbp_high) = tuning[band, low], tuning[band, high]
+        bottoms.append(min(f_low, f_high))
+        tops.append(max(f_low, f_high))
+        deck.figure(f"band{band}_low_ghz", f_low / 1e9)
+        deck.figure(f"band{band}_high_ghz", f_high / 1e9)
+        deck.figure(f"band{band}_kvco_ctrl_ghz_per_v", measure.kvco([f_low, f_high], [low, high]) / 1e9)
+        deck.figure(f"band{band}_kvco_vbp_ghz_per_v", measure.kvco([f_low, f_high], [vbp_low, vbp_high]) / 1e9)
+        deck.figure(f"band{band}_tuning_pct", 100 * (tops[-1] - bottoms[-1]) / bottoms[-1])
+    overlaps = [100 * (tops[band] - bottoms[band + 1]) / bottoms[band + 1] for band in range(len(bottoms) - 1)]
+    steps = [100 * (bottoms[band + 1] - bottoms[band]) / bottoms[band] for band in range(len(bottoms) - 1)]
+    deck.figure("range_low_ghz", min(bottoms) / 1e9)
+    deck.figure("range_high_ghz", max(tops) / 1e9)
+    deck.figure("band_overlap_pct", min(overlaps))
+    deck.figure("band_step_max_pct", max(steps))
+
+    # named order after the staggered release, in every run
+    orders = {point: phase_order(corner, folder) for point, folder in zip(points, folders)}
+    step = 1 / (24 * TARGET)
+    in_order = all(result["worst"] < step / 2 for result in orders.values())
+    nearest = min(points, key=lambda point: abs(tuning[point][0] - TARGET))
+    deck.figure("release_order_ok", int(in_order))
+    deck.figure("spacing_nominal_ps", orders[nearest]["worst"] * 1e12)
+
+    # vbp buffer at the middle band
+    gain, zout, zout_high, _ = bias_figures(corner, 4)
+    deck.figure("vbp_gain", gain)
+    deck.figure("vbp_zout_kohm", zout / 1e3)
+    if zout_high is not None:
+        deck.figure("vbp_zout_100mhz_kohm", zout_high / 1e3)
+    deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.RunError, waves.WaveError, measure.MeasureError) as error:
+        deck.fail(str(error))

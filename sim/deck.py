@@ -1,0 +1,126 @@
+# =============================================================================
+# deck.py  Run folders, corner and ngspice for the bench runners
+# =============================================================================
+import concurrent.futures
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ("bias", "tro", "core", "pll")
+DONE = "PHORX_RUN_COMPLETE"
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open|is not a valid .* line|Too (few|many) parameters|no such vector", re.M)
+
+
+class RunError(Exception):
+    """A simulation that did not finish cleanly."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res_scale: float
+    cap_scale: float
+    header: Path
+    netlist: Path
+    folder: Path
+    wire: float
+
+    @property
+    def label(self):
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C)"
+
+
+def corner_from_env():
+    """The corner that signoff gives a command bench through its environment."""
+    needed = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+              "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE"]
+    if missing := [name for name in needed if not os.environ.get(name)]:
+        raise RunError(f"run this bench through signoff (missing {', '.join(missing)})")
+    env = os.environ
+    return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                  float(env["SIGNOFF_RES_SCALE"]), float(env["SIGNOFF_CAP_SCALE"]), Path(env["SIGNOFF_HEADER"]),
+                  Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]), float(env.get("PHORX_WIRE_SCALE", "1")))
+
+
+def param_text(params):
+    return "".join(f".param {name}={value}\n" for name, value in params.items())
+
+
+def prepare(corner, deck, tag, params=None, swaps=None):
+    """A run folder holding header, cells, parents, params and the deck, ready for ngspice."""
+    folder = corner.folder / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(corner.header.read_text() + f".param cw={0.15 * corner.wire:.6g}f\n")
+    cells = corner.netlist.read_text()
+    parents = [ROOT / "circuits" / f"{name}.sp" for name in PARENTS]
+    # behavioural stand-ins replace a block by name, for the swap sequence of the first loop
+    for name, path in (swaps or {}).items():
+        cells = re.sub(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", "", cells)
+        parents = [part for part in parents if part.stem != name] + [Path(path)]
+    (folder / "cells.spice").write_text(cells)
+    (folder / "parents.spice").write_text("".join(f'.include "{path}"\n' for path in parents))
+    (folder / "params.spice").write_text(param_text(params or {}))
+    text = Path(deck).read_text()
+    (folder / "deck.sp").write_text(text)
+    return folder
+
+
+def ngspice(folder, minutes=30):
+    """Run deck.sp in its folder; the log must show the deck's end marker and no error. Returns (log, CPU seconds)."""
+    log = folder / "deck.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        timer = threading.Timer(minutes * 60, process.kill)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode < 0:
+        raise RunError(f"ngspice in {folder} was stopped after {minutes} minutes")
+    if bad := ERRORS.search(text):
+        raise RunError(f"ngspice in {folder}: {bad.group(0).strip()}")
+    if process.returncode != 0 or DONE not in text:
+        raise RunError(f"ngspice in {folder} stopped before the end of its deck (exit {process.returncode})")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_all(jobs, workers=2):
+    """Run prepared folders side by side; returns {folder: (log, cpu seconds)}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(jobs, pool.map(ngspice, jobs)))
+    return results
+
+
+def measures(text):
+    """{name: value} of the '.meas' lines of a log; a failed measure is absent."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)\b", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def fail(message):
+    print(f"Error: {message}", file=sys.stderr, flush=True)
+    raise SystemExit(1)
