@@ -10,14 +10,14 @@
 * -----------------------------------------------------------------------------
 * Supplies and controls
 * -----------------------------------------------------------------------------
-vbias vddb  0 {vdd}
-vb0   b0s   0 {vdd*bit0}
-vb1   b1s   0 {vdd*bit1}
-vb2   b2s   0 {vdd*bit2}
+vbias vddb  0 pwl(0 0 2n {vdd})
+vb0   b0s   0 pwl(0 0 2n {vdd*bit0})
+vb1   b1s   0 pwl(0 0 2n {vdd*bit1})
+vb2   b2s   0 pwl(0 0 2n {vdd*bit2})
 rb0   b0s   band0 1k
 rb1   b1s   band1 1k
 rb2   b2s   band2 1k
-vhold hs    0 pwl(0 {vdd} 300n {vdd} 300.02n 0)
+vhold hs    0 pwl(0 0 2n {vdd} 300n {vdd} 300.02n 0)
 rhold hs    hold 1k
 
 * -----------------------------------------------------------------------------
@@ -38,7 +38,7 @@ x10   vddb 0 o10p o10n cs10 vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vddb 0 cell
 x11   vddb 0 o11p o11n cs11 vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vddb 0 cell
 x12   vddb 0 o12p o12n cs12 vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vddb 0 cell
 
-* Cold start: loop capacitor empty, tail bias at zero.
+* Cold start: supply ramps in 2 ns, loop capacitor empty, tail bias at zero.
 .ic v(vctrl)=0 v(vbn)=0
 .options method=trap
 .tran 0.1n 400n uic

@@ -14,8 +14,8 @@
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-vdd    vdd   0  {vdd}
-vbench vdrv  0  {vdd}
+vdd    vdd   0  pwl(0 0 200p {vdd})
+vbench vdrv  0  pwl(0 0 200p {vdd})
 
 * -----------------------------------------------------------------------------
 * Reference through a source resistance and a clock buffer
@@ -46,7 +46,7 @@ vb2   b2s  0 {vdd*band2}
 vs0   s0s  0 {vdd*sel0}
 vs1   s1s  0 {vdd*sel1}
 vhold hs   0 pwl(0 {vdd} {thold} {vdd} {thold+20p} 0)
-vgo   gos  0 pwl(0 0 50p 0 70p {vdd})
+vgo   gos  0 pwl(0 0 1.5n 0 1.52n {vdd})
 rb0   b0s  band0 1k
 rb1   b1s  band1 1k
 rb2   b2s  band2 1k
@@ -85,11 +85,11 @@ cl21 ph21 0 10f
 cl22 ph22 0 10f
 cl23 ph23 0 10f
 
+* The run starts from zero with the supplies ramped, because the TSPC and PFD
+* nodes have no unique operating point. The slow nodes start where they settle.
+.ic v(xpll.xcore.xbias.vmid)={vdd/2}
 .ic v(xpll.vctrl)={vstart}
-* Every node gets 10 GOhm to ground: the operating point with the PFD, the
-* counter and the held vctrl does not converge without it (70 pA at most).
-.option rshunt=1e10
-.tran 4p {tstop}
+.tran 3p {tstop} uic
 
 .control
 set wr_singlescale

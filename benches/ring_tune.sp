@@ -68,6 +68,6 @@ meas tran ibias   avg i(vbias)   from=2.5n to=6.5n
 let tail_ua = -iring/4*1e6
 let bias_ua = -ibias*1e6
 print freq_ghz tail_ua bias_ua
-rusage cputime
+rusage
 .endc
 .end

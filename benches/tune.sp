@@ -14,14 +14,14 @@
 * -----------------------------------------------------------------------------
 * Supply, control voltage and static controls
 * -----------------------------------------------------------------------------
-vdd   vdd  0 {vdd}
+vdd   vdd  0 pwl(0 0 200p {vdd})
 vtune vts  0 {vtune}
 rtune vts  vctrl 10k
 vb0   b0s  0 {vdd*band0}
 vb1   b1s  0 {vdd*band1}
 vb2   b2s  0 {vdd*band2}
 vhold hs   0 0
-vgo   gos  0 pwl(0 0 50p 0 70p {vdd})
+vgo   gos  0 pwl(0 0 1.5n 0 1.52n {vdd})
 rb0   b0s  band0 1k
 rb1   b1s  band1 1k
 rb2   b2s  band2 1k
@@ -59,9 +59,10 @@ cl21 ph21 0 10f
 cl22 ph22 0 10f
 cl23 ph23 0 10f
 
-* Every node gets 10 GOhm to ground, which the operating point needs to converge.
-.option rshunt=1e10
-.tran 2p {tstop}
+* The run starts from zero with the supplies ramped, because the TSPC and PFD
+* nodes have no unique operating point. The slow nodes start where they settle.
+.ic v(xcore.xbias.vmid)={vdd/2}
+.tran 2p {tstop} uic
 
 .control
 set wr_singlescale

@@ -45,53 +45,80 @@ Xdiv  ph0 div divb vdd vss div2
 
 * matching dummies
 * Every output carries the gates of one order-sampler tap and of the divider clock
-* input, so all 24 converters see the same load. ph0 carries the real pair.
-Ndp1  vdd  ph1  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn1  vss  ph1  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp2  vdd  ph2  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn2  vss  ph2  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp3  vdd  ph3  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn3  vss  ph3  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp4  vdd  ph4  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn4  vss  ph4  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp5  vdd  ph5  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn5  vss  ph5  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp6  vdd  ph6  vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
-Ndn6  vss  ph6  vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
-Ndp7  vdd  ph7  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn7  vss  ph7  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp8  vdd  ph8  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn8  vss  ph8  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp9  vdd  ph9  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn9  vss  ph9  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp10 vdd  ph10 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn10 vss  ph10 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp11 vdd  ph11 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn11 vss  ph11 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp12 vdd  ph12 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
-Ndn12 vss  ph12 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
-Ndp13 vdd  ph13 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn13 vss  ph13 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp14 vdd  ph14 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn14 vss  ph14 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp15 vdd  ph15 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn15 vss  ph15 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp16 vdd  ph16 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
-Ndn16 vss  ph16 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
-Ndp17 vdd  ph17 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn17 vss  ph17 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp18 vdd  ph18 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
-Ndn18 vss  ph18 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
-Ndp19 vdd  ph19 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn19 vss  ph19 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp20 vdd  ph20 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
-Ndn20 vss  ph20 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
-Ndp21 vdd  ph21 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn21 vss  ph21 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp22 vdd  ph22 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn22 vss  ph22 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
-Ndp23 vdd  ph23 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
-Ndn23 vss  ph23 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+* input, so all 24 converters see the same load. ph0 carries the real pair. Each
+* dummy is an inverter with an open output, since a MOS capacitor with drain,
+* source and bulk tied leaves BSIM-CMG's internal nodes singular.
+Ndp1  dm1  ph1  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn1  dm1  ph1  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp2  dm2  ph2  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn2  dm2  ph2  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp3  dm3  ph3  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn3  dm3  ph3  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp4  dm4  ph4  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn4  dm4  ph4  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp5  dm5  ph5  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn5  dm5  ph5  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp6  dm6  ph6  vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
+Ndn6  dm6  ph6  vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
+Ndp7  dm7  ph7  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn7  dm7  ph7  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp8  dm8  ph8  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn8  dm8  ph8  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp9  dm9  ph9  vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn9  dm9  ph9  vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp10 dm10 ph10 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn10 dm10 ph10 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp11 dm11 ph11 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn11 dm11 ph11 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp12 dm12 ph12 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
+Ndn12 dm12 ph12 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
+Ndp13 dm13 ph13 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn13 dm13 ph13 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp14 dm14 ph14 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn14 dm14 ph14 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp15 dm15 ph15 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn15 dm15 ph15 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp16 dm16 ph16 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
+Ndn16 dm16 ph16 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
+Ndp17 dm17 ph17 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn17 dm17 ph17 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp18 dm18 ph18 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
+Ndn18 dm18 ph18 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
+Ndp19 dm19 ph19 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn19 dm19 ph19 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp20 dm20 ph20 vdd vdd pmos_lvt l=20n nfin=4  $ divider clock gates, 4 PMOS fins
+Ndn20 dm20 ph20 vss vss nmos_lvt l=20n nfin=4  $ divider clock gates, 4 NMOS fins
+Ndp21 dm21 ph21 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn21 dm21 ph21 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp22 dm22 ph22 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn22 dm22 ph22 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
+Ndp23 dm23 ph23 vdd vdd pmos_lvt l=20n nfin=6  $ tap inverter and divider clock, 2 + 4 PMOS fins
+Ndn23 dm23 ph23 vss vss nmos_lvt l=20n nfin=5  $ tap inverter and divider clock, 1 + 4 NMOS fins
 
-* Every net here is driven by a block that carries its own wire load.
+* wire loads
+Cw1  dm1  vss {cw}
+Cw2  dm2  vss {cw}
+Cw3  dm3  vss {cw}
+Cw4  dm4  vss {cw}
+Cw5  dm5  vss {cw}
+Cw6  dm6  vss {cw}
+Cw7  dm7  vss {cw}
+Cw8  dm8  vss {cw}
+Cw9  dm9  vss {cw}
+Cw10 dm10 vss {cw}
+Cw11 dm11 vss {cw}
+Cw12 dm12 vss {cw}
+Cw13 dm13 vss {cw}
+Cw14 dm14 vss {cw}
+Cw15 dm15 vss {cw}
+Cw16 dm16 vss {cw}
+Cw17 dm17 vss {cw}
+Cw18 dm18 vss {cw}
+Cw19 dm19 vss {cw}
+Cw20 dm20 vss {cw}
+Cw21 dm21 vss {cw}
+Cw22 dm22 vss {cw}
+Cw23 dm23 vss {cw}
+
+* Every other net is driven by a block that carries its own wire load.
 .ends core

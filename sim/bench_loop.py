@@ -10,12 +10,12 @@ RATIO = 16
 STEP = 40e-12
 CYCLES = 40
 HOLD = 15
-SETTLED = 3e-9
+SETTLED = 4.5e-9
 
 
 def timing_run(corner, point):
     """fb's first settled rising edge with the PFD held, and the reference buffer's delay."""
-    params = operating.loop_params(corner, point, ref_delay=1e-6, stop=9e-9, hold_end=1e-6)
+    params = operating.loop_params(corner, point, ref_delay=1e-6, stop=11e-9, hold_end=1e-6)
     folder = deck.prepare(corner, deck.ROOT / "benches" / "loop.sp", "timing", params)
     _, cpu = deck.ngspice(folder, minutes=20)
     data = waves.read_wrdata(folder / "loop.txt")

@@ -15,11 +15,39 @@ def phase_order(corner, folder):
     return measure.phase_spacing(edges)
 
 
+RINGS = [[(4 * ring + 3 * cell + 12 * polarity) % 24 for cell in range(4) for polarity in (0, 1)] for ring in range(3)]
+TAILS = [f"@n.xcore.xtro.x10.{name}[ids]" for name in ("ntl", "ntl0", "ntl1", "ntl2")]
+
+
+def ring_error(corner, data, period):
+    """Mean position of ring 1's outputs against ring 0's, and ring 1's tail current."""
+    edges = [measure.crossings(data.time, data[f"ph{j}"], corner.vdd / 2, "rise") for j in range(24)]
+    positions = measure.phase_positions(measure.phase_spacing(edges, period)["errors"])
+    last = data.time >= data.time[-1] - 2 * period
+    tail = sum(float(np.mean(data[name][last])) for name in TAILS)
+    return float(np.mean(positions[RINGS[1]]) - np.mean(positions[RINGS[0]])), tail
+
+
+def skew_figure(corner, band, vctrl):
+    """Picoseconds of ring-to-ring error for 1 % of deliberate tail skew on ring 1."""
+    params = operating.band_params(band) | {"vtune": f"{vctrl:.4f}"}
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "skew.sp", "skew", params)
+    deck.ngspice(folder, minutes=15)
+    nominal = waves.read_wrdata(folder / "skew_nominal.txt")
+    shifted = waves.read_wrdata(folder / "skew_shifted.txt")
+    ph0 = measure.crossings(nominal.time, nominal["ph0"], corner.vdd / 2, "rise")
+    period = 1 / measure.frequency(ph0[ph0 > operating.SETTLE])
+    error_nominal, tail_nominal = ring_error(corner, nominal, period)
+    error_shifted, tail_shifted = ring_error(corner, shifted, period)
+    skew_pct = 100 * (tail_shifted - tail_nominal) / tail_nominal
+    return (error_shifted - error_nominal) / skew_pct, skew_pct
+
+
 def bias_figures(corner, band):
     params = operating.band_params(band) | {"vtune": f"{corner.vdd / 2:.4f}"}
     folder = deck.prepare(corner, deck.ROOT / "benches" / "bias_zout.sp", "bias", params)
     text, cpu = deck.ngspice(folder, minutes=10)
-    data = waves.read_wrdata(folder / "bias_dc.txt")
+    data = waves.read_wrdata(folder / "bias_dc.txt", scale="v-sweep")
     low, high = operating.window(corner)
     inside = (data["vctrl"] >= low - 1e-6) & (data["vctrl"] <= min(high, 0.46) + 1e-6)
     gain = np.polyfit(data["vctrl"][inside], data["vbp"][inside], 1)[0]
@@ -44,7 +72,7 @@ def main():
         data = waves.read_wrdata(folder / "tune.txt")
         edges = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
         edges = edges[edges > operating.SETTLE]
-        if len(edges) < 4:
+        if len(edges) < 3:
             raise deck.RunError(f"band {band} at vctrl {vctrl:.3f} V gave {len(edges)} edges")
         inside = (data.time >= edges[0]) & (data.time <= edges[-1])
         tuning[band, vctrl] = (measure.frequency(edges), float(np.mean(data["vbp"][inside])))
@@ -80,6 +108,11 @@ def main():
     deck.figure("vbp_zout_kohm", zout / 1e3)
     if zout_high is not None:
         deck.figure("vbp_zout_100mhz_kohm", zout_high / 1e3)
+    # ring-to-ring error against tail skew, near 4 GHz
+    near_band, near_vctrl = nearest
+    sensitivity, skew_pct = skew_figure(corner, near_band, near_vctrl)
+    deck.figure("ring_skew_ps_per_pct", sensitivity * 1e12)
+    deck.figure("ring_skew_applied_pct", skew_pct)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

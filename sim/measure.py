@@ -229,3 +229,9 @@ def average_power(t, i_supply, vdd, t_start, t_stop):
     magnitude = np.abs(np.interp(times, t, current))
     charge = np.sum((magnitude[1:] + magnitude[:-1]) / 2 * np.diff(times))
     return vdd * charge / (t_stop - t_start)
+
+
+def phase_positions(errors):
+    """Position error of each phase from ph0, summed from the spacing errors in named order."""
+    errors = _array(errors, "errors")
+    return np.concatenate([[0.0], np.cumsum(errors[:-1])])

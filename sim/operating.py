@@ -9,8 +9,8 @@ from sim import deck, measure, waves
 
 BANDS = range(8)
 MARGIN = 0.20
-SETTLE = 1.5e-9
-STOP = 3.5e-9
+SETTLE = 3e-9
+STOP = 5e-9
 
 
 @dataclasses.dataclass
@@ -46,7 +46,7 @@ def tune(corner, points, tag="tune", workers=2):
         data = waves.read_wrdata(folder / "tune.txt")
         edges = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
         edges = edges[edges > SETTLE]
-        if len(edges) < 4:
+        if len(edges) < 3:
             raise deck.RunError(f"the oscillator gave {len(edges)} edges after {SETTLE * 1e9:g} ns in {folder}")
         inside = (data.time >= edges[0]) & (data.time <= edges[-1])
         found.append((measure.frequency(edges), float(np.mean(data["vbp"][inside]))))

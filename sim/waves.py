@@ -38,8 +38,8 @@ class Waves:
         return _key(name) in self._columns
 
 
-def read_wrdata(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames; scale names its first column."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -50,8 +50,8 @@ def read_wrdata(path):
     if not rows:
         raise WaveError(f"{path}: empty file")
     names = rows.pop(0)[1]
-    if names[0].lower() != "time" or len(names) < 2:
-        raise WaveError(f"{path}: no header line starting with time and a vector name")
+    if names[0].lower() != scale or len(names) < 2:
+        raise WaveError(f"{path}: no header line starting with {scale} and a vector name")
 
     # parse rows
     values, numbers = [], []
@@ -76,5 +76,5 @@ def read_wrdata(path):
         raise WaveError(f"{path}:{numbers[bad[0]]}: a field is not finite")
     bad = np.flatnonzero(np.diff(data[:, 0]) <= 0)
     if bad.size:
-        raise WaveError(f"{path}:{numbers[bad[0] + 1]}: time does not increase")
+        raise WaveError(f"{path}:{numbers[bad[0] + 1]}: {scale} does not increase")
     return Waves(names, data)

@@ -6,7 +6,7 @@ import pytest
 
 from sim.measure import (MeasureError, average_power, crossings, frequency, kvco, lock_state,
                          pair_offsets, periods, phase_spacing, rms_difference_pct,
-                         rms_relative_pct, spur_dbc, tone_amplitude)
+                         rms_relative_pct, spur_dbc, tone_amplitude, phase_positions)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -261,3 +261,21 @@ def test_tone_amplitude_ignores_linear_drift():
     t = np.linspace(0, 60e-9, 60001)
     v = 0.35 + 1e-3 * np.sin(2 * np.pi * 250e6 * t) + 5e-3 * t / 60e-9
     assert tone_amplitude(t, v, 250e6, 0, 60e-9) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_phase_positions_of_one_moved_phase():
+    period = 250e-12
+    edges = [np.array([j * period / 24 + cycle * period for cycle in range(3)]) for j in range(24)]
+    edges[7] = edges[7] + 1.5e-12
+    positions = phase_positions(phase_spacing(edges)["errors"])
+    assert positions[7] == pytest.approx(1.5e-12, abs=1e-15)
+    assert positions[6] == pytest.approx(0, abs=1e-15)
+    assert positions[8] == pytest.approx(0, abs=1e-15)
+
+
+def test_phase_positions_sign_of_a_late_ring():
+    period = 250e-12
+    late = {4, 7, 10, 13, 16, 19, 22, 1}
+    edges = [np.array([j * period / 24 + cycle * period + 2e-12 * (j in late) for cycle in range(3)]) for j in range(24)]
+    positions = phase_positions(phase_spacing(edges)["errors"])
+    assert np.mean(positions[sorted(late)]) == pytest.approx(2e-12, abs=1e-15)

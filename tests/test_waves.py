@@ -37,3 +37,11 @@ def test_missing_file(tmp_path):
 def test_bad_file(case):
     with pytest.raises(WaveError):
         read_wrdata(CASES / f"{case}.txt")
+
+
+def test_sweep_scale():
+    waves = read_wrdata(CASES / "dc_sweep.txt", scale="v-sweep")
+    assert waves.time[-1] == pytest.approx(0.22)
+    assert waves["vbp"][1] == pytest.approx(0.295)
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "dc_sweep.txt")

@@ -1,0 +1,157 @@
+.. ============================================================================
+.. failures.rst  Design failures met, with cause and fix
+.. ============================================================================
+
+=======================
+phorxclock failure notes
+=======================
+
+1. Oscillator and bias
+======================
+
+The following table lists the failures met while the delay cell and the bias
+block were designed, in the order they were met. The runs were hand runs of
+one ring of four cells with the real bias block and 128-fin gate stand-ins for
+the converters (bench ``ring_tune.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First ring ran at 10.9 GHz at 216 uA a cell.
+     - Node capacitance was about 12 fF, not the planned 30 fF. The 128-fin
+       stand-in is only 7.9 fF.
+     - Node capacitance added to every cell output.
+   * - With a designed 25 fF node capacitor, the fast-to-slow frequency ratio
+       was about 2 and ss could not reach 4.5 GHz.
+     - A designed capacitor moves with the passive spread on top of the
+       device corners.
+     - NMOS gate capacitors, which track the devices; ratio 1.2 to 1.4.
+   * - A fixed load share run as a current source gave even tuning across
+       bands, but pump 2 moved the frequency the other way.
+     - The proportional and integral paths then had opposite signs, a
+       right-half-plane zero.
+     - A vbp-controlled share of about half the load, so both paths agree.
+   * - Band 7 lost its tuning and turned non-monotonic.
+     - The band units, on fixed bias, dilute the tuned share.
+     - Larger tuned share, and vbp swings half as far as vctrl through a
+       two-pair replica amplifier.
+   * - The amplifier pairs saturated near the top of the window.
+     - Weak inversion.
+     - Source degeneration.
+   * - An eighth-size vbp buffer replica squeezed band 7 to 18 % of tuning at
+       ff and went flat at the top of the window.
+     - It had no band units and its fixed share could not be scaled.
+     - vbp is taken from the replica output through the zero resistor Rz,
+       which tracks every band exactly.
+   * - Hold preset 33 mV off, with 30 nA of leakage into vctrl at 125 C
+       (about 6 ps of static phase error).
+     - Unbalanced switch on-resistance and off-current.
+     - Long switches sized so that their off-currents cancel, unequal
+       resistors to balance on-resistance.
+   * - vbp noise 26 nV/sqrt(Hz).
+     - Amplifier PMOS mirror and the degenerated pairs.
+     - 60 uA a pair, less degeneration, mirror in strong inversion; 11.6
+       nV/sqrt(Hz) at 10 MHz.
+   * - Band 0 to 1 step of 10.1 % at ff.
+     - Base load too small against the first unit.
+     - Base load raised (32/32/7 fins, tail 80), capacitors retuned; 9.0 %.
+   * - Bias bench at ff aborted with "timestep too small" from a 0 V start.
+     - Instant supply step.
+     - Supplies ramped over 2 ns in that bench.
+
+2. Converter
+============
+
+The following table lists the failures met on the CML-to-CMOS converter, from
+hand runs of bench ``c2c_char.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - PMOS input pair with an NMOS mirror: 0.64 ps rising and 1.9 ps falling
+       delay spread.
+     - At the crossing the tail node sits near vdd, so the pair has about
+       0.17 V of drive.
+     - NMOS input pair.
+   * - NMOS pair straight into an inverter: 45 ps falling delay.
+     - The pair's output cannot fall below its tail node, about 0.44 V.
+     - PMOS second stage that shifts the swing down to vss.
+   * - Mirror-loaded second stage: 0.36 ps delay spread.
+     - Mirror mismatch.
+     - Resistor loads with a small cross-coupled pair, 0.30 ps.
+   * - Tail resistor on the second stage doubled the spread to 0.56 to 0.81 ps.
+     - Lower current density in the second stage.
+     - Tail resistor dropped; power kept at 217 uW a converter at tt.
+
+3. Charge pumps
+===============
+
+The following table lists the failures met on the pumps, from hand runs of
+bench ``cp_pump.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - UP/DN mismatch of 24 % at vctrl 0.2 V.
+     - Plain l=40n sources lose current at low drain voltage.
+     - Self-cascode sources, 2 to 5 %.
+   * - Net charge of +0.13 fC at 0.2 V after each pulse.
+     - A switch between the two source devices let the top device discharge
+       its internal node into the output.
+     - Steering at the drain into a dummy node held at vctrl by a follower.
+   * - Pump 1 pulse current 10 % off.
+     - Pump 2's internal nodes kicked the bias line by 13 mV.
+     - Pump 2 steered into the same dummy, 100 fF bypass on both bias lines.
+   * - Dummy node up to 50 mV away from vctrl at the window edges.
+     - Follower input devices in triode.
+     - Stronger mirror diodes.
+   * - Sharing one bottom source between two tops: 3 to 9 % mismatch.
+     - The split then depends on the short top devices.
+     - Reverted to separate sources.
+
+4. Behavioural loop and benches
+===============================
+
+The following table lists the failures met on the behavioural loop and on the
+bench decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Behavioural loop run stopped at 72.5 ns with no message.
+     - XSPICE delays on the 1 ps grid of the analog step made an event land a
+       rounding error past a time point, and ngspice stepped at 1e-21 s.
+     - Digital delays set off the grid (1.41421 ps).
+   * - Behavioural loop settled with a slow extra tail.
+     - Trapezoidal integration at 1 ps runs the quadrature pair 53 ppm slow.
+     - vctrl and vbp start 26 uV below the preset.
+   * - Operating point of the oscillator core failed with singular-matrix
+       warnings on the matching dummies.
+     - A MOS capacitor with drain, source and bulk tied leaves the internal
+       nodes of BSIM-CMG without a conductance.
+     - Each dummy is an inverter with an open output.
+   * - Operating point of the whole loop did not converge.
+     - The held vctrl with the PFD and counter states.
+     - 10 GOhm from every node to ground in the loop bench (70 pA at most).
+   * - Tune bench failed with "timestep too small" at vctrl for steps above
+       3 ps.
+     - vctrl, driven through 10 kOhm, has only its wire load, and kicks from
+       the replica amplifier's gate set the step.
+     - Maximum step of 2 ps in the tune bench, 3 ps in the loop bench, where
+       vctrl carries C1.
