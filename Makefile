@@ -7,7 +7,7 @@ CONFIG   := signoff/pll.toml
 CORNER   ?= tt
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff plots clean
+.PHONY: all setup build test loop osc bench signoff steps plots clean
 
 all: build
 
@@ -43,3 +43,7 @@ plots: setup
 
 clean:
 	rm -rf build
+
+# first closed loop, block by block (about an hour at one corner)
+steps: setup
+	$(PYTHON) -m sim.steps $(CORNER)

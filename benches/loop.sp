@@ -7,7 +7,7 @@
 .include parents.spice
 
 * run settings, overridden by params.spice
-.param fref=250e6 tref=20n thold=19n tstop=180n vstart=0.35
+.param fref=250e6 tref=20n thold=19n tstop=180n tstep=3p vstart=0.35
 .param band0=1 band1=1 band2=0 sel0=1 sel1=0
 .include params.spice
 
@@ -87,9 +87,9 @@ cl23 ph23 0 10f
 
 * The run starts from zero with the supplies ramped, because the TSPC and PFD
 * nodes have no unique operating point. The slow nodes start where they settle.
-.ic v(xpll.xcore.xbias.vmid)={vdd/2}
+.include initial.spice
 .ic v(xpll.vctrl)={vstart}
-.tran 3p {tstop} uic
+.tran {tstep} {tstop} uic
 
 .control
 set wr_singlescale

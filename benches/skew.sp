@@ -61,7 +61,7 @@ cl23 ph23 0 10f
 
 * The run starts from zero with the supplies ramped, because the TSPC and PFD
 * nodes have no unique operating point. The slow nodes start where they settle.
-.ic v(xcore.xbias.vmid)={vdd/2}
+.include initial.spice
 .control
 set wr_singlescale
 set wr_vecnames

@@ -54,17 +54,159 @@ Coupling capacitor
    millivolts. From M = 4 Cc w0 As / Ibias the coupling capacitor comes to
    tens of femtofarads. Cc was set at 30 fF a pair of rings.
 
-CC_FIGURES
+The following table gives the coupling figures measured on the TRO with
+ideal bias stand-ins (vbp 0.35 V, band 4, vbn trimmed by a replica cell) and
+the real converters, from hand runs of bench ``tro_osc.sp`` on the schematic.
+As is the second-harmonic amplitude on a common-source node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f, GHz
+     - As, mV
+     - Ibias, uA
+     - M
+     - gate-to-source delay, degrees
+   * - tt
+     - 4.24
+     - 18.4
+     - 396
+     - 0.149
+     - 44.9
+   * - ss
+     - 3.53
+     - 10.6
+     - 259
+     - 0.125
+     - 52.8
+   * - ff
+     - 5.30
+     - 27.1
+     - 675
+     - 0.137
+     - 30.2
+
+M of 0.2 and 40 degrees cannot both be reached with this cell. At 45 fF, M
+rose only to 0.171 while the delay grew to 55 degrees and the frequency fell
+2 %, and the skew sensitivity did not improve. A smaller Cc brings the delay
+toward 40 degrees but lowers M (0.11 at 10 fF). 30 fF is the compromise, and
+the spacing bench is to decide whether more coupling is needed.
+
+Each ring is held by forcing both nodes of one cell (ring 0 at cell 0, ring 1
+at cell 1, ring 2 at cell 2), since pulling one node alone let the ring latch
+with every output pair equal. The release block frees ring 0 on go, then ring
+1 on the next ph0 rise and ring 2 on the next ph6 rise after an arm flip-flop
+has seen ring 0 run (322 and 61 ps later at tt). Two samplers a ring, clocked
+by ph0 and ph6 through tap inverters, read the code 0001 for the named order.
 
 3. Delay cell and bands
 =======================
 
-BAND_TEXT
+The cell is an NMOS pair (64 fins) over a tail of 80 fins at 40 nm, with
+band units of 6, 12 and 24 fins. Each side's load holds a 32-fin diode, a
+32-fin device on vbp, a 7-fin fixed share on vbf and band load units of 1, 2
+and 4 fins, all at 40 nm. vbf sits at vss, so the fixed share runs in triode.
+Its current falls with temperature while the diode's rises, which partly
+cancels the frequency drift. Each output carries a 325-fin NMOS gate
+capacitor, because a designed capacitor moves with the passive spread on top
+of the device corners and nearly doubled the fast-to-slow frequency ratio.
+
+The bias block holds a replica cell with its tuned gate on its own low output.
+A replica amplifier of two degenerated pairs sets vbn so that the replica's
+low level lies between vctrl and the window centre, so vbp moves about half
+as far as vctrl. vbp is taken from the replica output through Rz (4 kOhm),
+the zero resistor, which tracks every band exactly. The band switches make
+the unit gate lines bf[k] and bn[k] once, in the bias block, so that no switch
+sits in the cells' signal or tail paths. A minimum-current clamp and a hold
+switch to a window-centre preset complete the block.
+
+The following table gives the tuning of every band over the pumps' window
+(vctrl from 0.20 V to vdd - 0.20 V), from bench osc at tt on the schematic
+(the whole oscillator core with its bias, 24 converters, release and divider).
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - f at 0.20 V, GHz
+     - f at 0.50 V, GHz
+     - Kvco from vctrl, GHz/V
+     - Kvco from vbp, GHz/V
+   * - 0
+     - 4.511
+     - 2.313
+     - -7.32
+     - -15.0
+   * - 1
+     - 4.732
+     - 2.572
+     - -7.20
+     - -14.7
+   * - 2
+     - 4.952
+     - 2.830
+     - -7.07
+     - -14.3
+   * - 3
+     - 5.169
+     - 3.086
+     - -6.94
+     - -14.0
+   * - 4
+     - 5.383
+     - 3.341
+     - -6.81
+     - -13.6
+   * - 5
+     - 5.596
+     - 3.594
+     - -6.67
+     - -13.3
+   * - 6
+     - 5.805
+     - 3.846
+     - -6.53
+     - -12.9
+   * - 7
+     - 6.013
+     - 4.096
+     - -6.39
+     - -12.6
+
+The range is 2.31 to 6.01 GHz, adjacent bands overlap by 41.7 % at the least
+and the largest step between band bottoms is 11.2 %. After the staggered
+release every run of the bench settles in the named order, and the worst
+adjacent spacing error without mismatch is 0.11 ps. The vctrl-to-vbp gain is
+0.53 and vbp's output resistance 4.02 kOhm at 1 MHz (bench osc, tt). The ring
+skew sensitivity is 0.39 ps of ring-to-ring error for 1 % of tail current
+skew on ring 1 (bench osc, tt, 2.6 % applied).
+
+Note that the gain from vbp is -13 to -15 GHz/V, above the 6 to 10 GHz/V of
+the first plan. A larger tuned share was the only way to keep band 7 above 20
+% of tuning at ff. The gain from vctrl is halved by the replica amplifier,
+so the integral path sees about -7 GHz/V.
 
 4. Loop sizing
 ==============
 
-LOOP_TEXT
+The loop was sized from the measured gains. Pump 1 and pump 2 each carry
+about 21 uA (hand run of bench cp_pump.sp at tt), mirrored from vbn so that
+they follow the tail current. C1 is 30 pF.
+
+The proportional path is pump 2 into Rz on vbp. A phase error of t_e gives a
+mean vbp step of Rz I2 t_e / T_ref, so the fraction of the error corrected in
+one reference cycle is Rz I2 |Kvbp| / (N f_ref) at first order, 4 kOhm x 21 uA
+x 14 GHz/V / 4 GHz, or 0.29. This sets a crossover near 0.29 f_ref / (2 pi),
+about 12 MHz. The integral path is pump 1 on C1, seen through the vctrl-to-vbp
+gain of 0.53, which puts its natural frequency near 2.8 MHz, so the loop is
+strongly overdamped. A phase step is taken out by the proportional path within
+a few cycles, while a frequency error is taken out slowly by the integral
+path. The loop bench therefore starts the oscillator on frequency (section 5).
+
+The vbp node has about 54 fF, so the third pole lies near 700 MHz. The
+bandwidth and phase margin rows are judged on the loop model, which is not
+built yet.
 
 5. First closed loop
 ====================

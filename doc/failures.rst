@@ -146,12 +146,79 @@ bench decks.
      - A MOS capacitor with drain, source and bulk tied leaves the internal
        nodes of BSIM-CMG without a conductance.
      - Each dummy is an inverter with an open output.
-   * - Operating point of the whole loop did not converge.
-     - The held vctrl with the PFD and counter states.
-     - 10 GOhm from every node to ground in the loop bench (70 pA at most).
+   * - Operating points of the core and of the whole loop failed at random
+       after gmin and source stepping, whenever a block changed.
+     - The TSPC divider, the counter, the PFD's reset loop and the order
+       samplers have dynamic nodes with no unique DC solution.
+     - Every bench starts from zero with the supplies ramped over 200 ps
+       (``uic``). The window-centre divider of the bias (100 ns) and vctrl
+       start at their settled values.
    * - Tune bench failed with "timestep too small" at vctrl for steps above
        3 ps.
      - vctrl, driven through 10 kOhm, has only its wire load, and kicks from
        the replica amplifier's gate set the step.
      - Maximum step of 2 ps in the tune bench, 3 ps in the loop bench, where
        vctrl carries C1.
+   * - The first transistor loop at tt did not lock in 40 cycles: the offset
+       grew from 31 to 164 ps and came back at 2 ps a cycle.
+     - The oscillator started 14 MHz slow. The hold switch pulls vctrl toward
+       its preset until hold ends, and the strongly overdamped loop removes a
+       frequency error only through its slow integral path.
+     - The loop bench measures fb's frequency and vctrl's drift in a timing
+       run with hold high, and corrects the start vctrl once.
+   * - Behavioural stand-ins in the core did not reach 4 GHz inside the
+       window.
+     - The behavioural vbp node had 1 pF behind 4 kOhm, a 4 ns time constant
+       against the 3 ns start of the tune bench.
+     - The stand-in takes the measured figures: 50 fF, gain 0.5 about the
+       window centre, -14 GHz/V.
+   * - Behavioural loop steps stopped with "timestep too small" at a 3 ps
+       maximum step.
+     - XSPICE events of the stand-ins.
+     - 1 ps maximum step whenever a block is behavioural.
+   * - Ring stuck after release, every output pair equal.
+     - Pulling one node low dropped the next cell's common mode.
+     - Both nodes of the held cell are forced.
+   * - Hold too weak after the cell was resized, ring balanced at ss.
+     - 64-fin pair with 400 uA tails against 4- and 8-fin hold devices.
+     - 16-fin PMOS and 12-fin NMOS hold devices.
+   * - Ring 2 released only 74 degrees after ring 1.
+     - Release clocked from ring 0's first edge.
+     - An arm flip-flop, so release comes about one ring-0 cycle after start.
+   * - Order samplers broke with inverter-pair stand-in converters.
+     - Their 0.43 V threshold moved edges by 10 to 20 ps.
+     - The project's converter on all 24 outputs in the ring benches.
+
+5. PFD, divider and counter
+===========================
+
+The following table lists the failures met on the PFD, the divider and the
+counter, from hand runs of benches ``pfd_offset.sp``, ``pfd_window.sp``,
+``div_chain.sp`` and ``div_start.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - win was 0 at every offset.
+     - idle was pulled down by two weak devices in parallel, twice as fast at
+       zero offset.
+     - Both switches share one sink device.
+   * - Window threshold from 20 ps (ff) to 70 ps (ss).
+     - A designed capacitor's spread added to the device spread, and a
+       difference of two delays amplified it.
+     - Delay from device gate load, window flip-flop clocked from the first
+       reset-delay stage; 37.5 to 47.5 ps over corners and crossings.
+   * - Reset delay 57 ps at tt.
+     - 40 nm delay stages.
+     - Minimum-length stages, 50 ps.
+   * - upb/dnb skew of about 7 ps.
+     - 4-fin pass pair faster than the inverter.
+     - 2-fin pass pair, 4.4 ps or less.
+   * - A plain 4-stage Johnson feedback for divide by 8 has a second
+       8-state cycle.
+     - Found by enumerating the 32 start states before building.
+     - Other feedback: every state enters its cycle within 6 clocks.

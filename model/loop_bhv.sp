@@ -29,11 +29,11 @@ Xcp     dn dnb up upb vbn vctrl vbp vdd vss  cp
 Xcap    vctrl vss  loopcap
 
 * bias and oscillator
-Xbias   vctrl vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 band0 band1 band2 hold vdd vss  bias
+Xbias   vctrl vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 band0 band1 band2 hold vdd vss  bias gain=1 cvbp=1p
 Xtro    o0p o1p o2p o3p o4p o5p o6p o7p o8p o9p o10p o11p
 +       o0n o1n o2n o3n o4n o5n o6n o7n o8n o9n o10n o11n
-+       vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 en0 en1 en2 vdd vss  tro
-Xrel    go ph0 ph4 ph8 en0 en1 en2 order0 order1 order2 order3 vdd vss  release
++       vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 en0 en1 en2 vdd vss  tro kv=-8g
+Xrel    go ph0 ph6 ph12 ph16 ph18 ph20 en0 en1 en2 order0 order1 order2 order3 vdd vss  release
 
 * converters, ph[j] with j = (4r + 3c + 12p) mod 24
 Xc2c0   o0p   o0n   ph0   vdd vss  c2c

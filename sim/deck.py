@@ -56,8 +56,17 @@ def param_text(params):
     return "".join(f".param {name}={value}\n" for name, value in params.items())
 
 
-def prepare(corner, deck, tag, params=None, swaps=None):
-    """A run folder holding header, cells, parents, params and the deck, ready for ngspice."""
+def behavioural():
+    """Blocks that PHORX_BEHAVIOURAL names, swapped for their stand-ins in model/bhv (first-loop steps)."""
+    names = os.environ.get("PHORX_BEHAVIOURAL", "").replace(",", " ").split()
+    swaps = {name: ROOT / "model" / "bhv" / f"{name}.sp" for name in names}
+    if missing := [name for name, path in swaps.items() if not path.exists()]:
+        raise RunError(f"no behavioural block {', '.join(missing)} in model/bhv")
+    return swaps
+
+
+def prepare(corner, deck, tag, params=None, core="xcore"):
+    """A run folder holding header, cells, parents, params, initial conditions and the deck, ready for ngspice."""
     folder = corner.folder / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -66,12 +75,16 @@ def prepare(corner, deck, tag, params=None, swaps=None):
     cells = corner.netlist.read_text()
     parents = [ROOT / "circuits" / f"{name}.sp" for name in PARENTS]
     # behavioural stand-ins replace a block by name, for the swap sequence of the first loop
-    for name, path in (swaps or {}).items():
+    for name, path in behavioural().items():
         cells = re.sub(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", "", cells)
         parents = [part for part in parents if part.stem != name] + [Path(path)]
     (folder / "cells.spice").write_text(cells)
     (folder / "parents.spice").write_text("".join(f'.include "{path}"\n' for path in parents))
     (folder / "params.spice").write_text(param_text(params or {}))
+
+    # the window-centre divider of the transistor bias settles in 100 ns, so it starts settled
+    initial = "" if "bias" in behavioural() else f".ic v({core}.xbias.vmid)={{vdd/2}}\n"
+    (folder / "initial.spice").write_text(initial)
     text = Path(deck).read_text()
     (folder / "deck.sp").write_text(text)
     return folder

@@ -72,5 +72,7 @@ def find(corner, target):
 
 
 def loop_params(corner, point, ref_delay, stop, hold_end):
+    # XSPICE events of the behavioural stand-ins need the finer step
+    step = "1p" if deck.behavioural() else "3p"
     return band_params(point.band) | {"vstart": f"{point.vctrl:.5f}", "tref": f"{ref_delay:.6e}",
-                                      "thold": f"{hold_end:.6e}", "tstop": f"{stop:.6e}"}
+                                      "thold": f"{hold_end:.6e}", "tstop": f"{stop:.6e}", "tstep": step}

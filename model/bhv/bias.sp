@@ -2,11 +2,11 @@
 * bias.sp  Behavioural bias lines and vbp buffer
 * ==============================================================================
 .subckt bias vctrl vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 band0 band1 band2 hold vdd vss
-+ gain=1 rout=4k cvbp=1p vbfix=0.35 vbnfix=0.45 rhold=3k
++ gain=0.5 rout=4k cvbp=50f vbfix=0.35 vbnfix=0.45 rhold=3k
 
 * vbp buffer
 * Pump 2 injects into vbp, so rout is the loop's zero resistor.
-Bbuf   vbpsrc vss  V = {gain}*v(vctrl,vss)
+Bbuf   vbpsrc vss  V = 0.35 + {gain}*(v(vctrl,vss) - v(vdd,vss)/2)
 Rout   vbpsrc vbp  {rout}
 Cvbp   vbp vss     {cvbp}
 

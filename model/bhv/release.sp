@@ -1,16 +1,17 @@
 * ==============================================================================
 * release.sp  Behavioural ring release and order code
 * ==============================================================================
-.subckt release go ph0 ph4 ph8 en0 en1 en2 order0 order1 order2 order3 vdd vss
+.subckt release go ph0 ph6 ph12 ph16 ph18 ph20 en0 en1 en2
++ order0 order1 order2 order3 vdd vss
 
 * ring enables
 Ain    [go] [god]                        release_in
 Aen    [god god god] [en0 en1 en2]      release_out
 
-* order code 0101
+* order code of the named state, 0001
 Bord0  order0 vss  V = v(vdd,vss)
 Bord1  order1 vss  V = 0
-Bord2  order2 vss  V = v(vdd,vss)
+Bord2  order2 vss  V = 0
 Bord3  order3 vss  V = 0
 
 * The bridge delay is kept off the 1 ps time grid. An event that lands a

@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt tro o0p o1p o2p o3p o4p o5p o6p o7p o8p o9p o10p o11p o0n o1n o2n o3n o4n o5n o6n o7n o8n o9n o10n o11n
 + vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 en0 en1 en2 vdd vss
-+ f0=4g v0=0.35 kv=-8g fmin=0.5g swing=0.35 sharp=2 arate=2.5g
++ f0=4g v0=0.35 kv=-14g fmin=0.5g swing=0.35 sharp=2 arate=2.5g
 
 * tuning, frequency in GHz
 Bfreq  freq vss    V = max({fmin}, {f0} + {kv}*(v(vbp,vss) - {v0}))/1g
