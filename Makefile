@@ -39,7 +39,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 plots: setup
-	$(PYTHON) -m sim.plots
+	$(PYTHON) -m sim.plots --osc build/signoff/pll/spec/osc/tt/command.log --loop build/signoff/pll/spec/loop/tt/loop/loop.txt
 
 clean:
 	rm -rf build

@@ -191,22 +191,35 @@ so the integral path sees about -7 GHz/V.
 ==============
 
 The loop was sized from the measured gains. Pump 1 and pump 2 each carry
-about 21 uA (hand run of bench cp_pump.sp at tt), mirrored from vbn so that
-they follow the tail current. C1 is 30 pF.
+about 21 uA (hand run of bench ``cp_pump.sp`` at tt), mirrored from vbn so
+that they follow the tail current.
 
-The proportional path is pump 2 into Rz on vbp. A phase error of t_e gives a
-mean vbp step of Rz I2 t_e / T_ref, so the fraction of the error corrected in
-one reference cycle is Rz I2 |Kvbp| / (N f_ref) at first order, 4 kOhm x 21 uA
-x 14 GHz/V / 4 GHz, or 0.29. This sets a crossover near 0.29 f_ref / (2 pi),
-about 12 MHz. The integral path is pump 1 on C1, seen through the vctrl-to-vbp
-gain of 0.53, which puts its natural frequency near 2.8 MHz, so the loop is
-strongly overdamped. A phase step is taken out by the proportional path within
-a few cycles, while a frequency error is taken out slowly by the integral
-path. The loop bench therefore starts the oscillator on frequency (section 5).
+The proportional path is pump 2 into Rz on vbp. A phase error t_e gives a
+mean vbp step of Rz I2 t_e / T_ref, so the share of the error taken out in
+one reference cycle is Rz I2 abs(Kvbp) / (N f_ref) at first order, 4 kOhm x
+21 uA x 14 GHz/V / 4 GHz, or 0.29. The crossover is then near 0.29 f_ref /
+(2 pi), about 11.5 MHz.
+
+The integral path is pump 1 on C1 (30 pF), seen through the vctrl-to-vbp
+gain of 0.53, so the zero lies at 0.53 / (2 pi Rz C1), about 0.7 MHz, a
+sixteenth of the crossover. The loop is therefore strongly overdamped. A phase
+step is taken out by the proportional path within a few cycles, while a
+frequency error is held by the proportional path as a phase offset and taken
+out only slowly by the integral path. This is why the transistor loop at tt
+ends its 40-cycle run with a 29 ps offset (section 5).
+
+C1 of 8 pF was tried, to put the zero near a fifth of the crossover. The hold
+switch then pulls vctrl toward its preset with a 16 ns time constant before
+the loop closes, the bench's start correction (which assumes a slow, nearly
+linear drift) left a 24 MHz error, and neither the tt nor the ss run settled
+in 40 cycles. The loop went back to 30 pF. The measured proportional
+correction was also about a third of the estimate above, which the model has
+to explain before C1, I2 and Rz are set again.
 
 The vbp node has about 54 fF, so the third pole lies near 700 MHz. The
 bandwidth and phase margin rows are judged on the loop model, which is not
-built yet.
+built yet. Note that a crossover of 11.5 MHz may put the closed-loop
+bandwidth above the specification's 14 MHz.
 
 5. First closed loop
 ====================

@@ -166,6 +166,21 @@ bench decks.
        frequency error only through its slow integral path.
      - The loop bench measures fb's frequency and vctrl's drift in a timing
        run with hold high, and corrects the start vctrl once.
+   * - With C1 of 8 pF the tt and ss loops did not settle in 40 cycles; the
+       offset reached 204 ps at tt.
+     - The hold switch pulled vctrl toward its preset with a 16 ns time
+       constant before the loop closed, and the start correction, which
+       assumes a slow drift, left a 24 MHz error. The proportional
+       correction was also about a third of the first-order estimate.
+     - C1 back at 30 pF. Open: the static phase error row (section 5 of the
+       design notes).
+   * - The loop bench at ff stops with "timestep too small" during start-up,
+       at different nodes and times (0.5 to 12 ns) in every variant tried.
+     - Not found. Tried: supply ramps of 200 ps and 1 ns, 10 fF on the
+       reference and control inputs, Gear integration, a 2 ps step, and 10
+       GOhm shunts. The oscillator bench runs at ff.
+     - Open: lock_all and the ff figures of the loop stay on the pending
+       list.
    * - Behavioural stand-ins in the core did not reach 4 GHz inside the
        window.
      - The behavioural vbp node had 1 pF behind 4 kOhm, a 4 ns time constant

@@ -75,7 +75,7 @@ def main():
     point = dataclasses.replace(point, vctrl=vstart)
     params = operating.loop_params(corner, point, ref_delay=ref_delay, stop=stop, hold_end=timing.first_fb - 0.3e-9)
     folder = deck.prepare(corner, deck.ROOT / "benches" / "loop.sp", "loop", params, core="xpll.xcore")
-    _, cpu_loop = deck.ngspice(folder, minutes=40)
+    _, cpu_loop = deck.ngspice(folder, minutes=60)
     data = waves.read_wrdata(folder / "loop.txt")
 
     half = corner.vdd / 2

@@ -102,7 +102,7 @@ def ngspice(folder, minutes=30):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     if process.returncode < 0:
-        raise RunError(f"ngspice in {folder} was stopped after {minutes} minutes")
+        raise RunError(f"ngspice in {folder} was stopped by a signal (its limit is {minutes} minutes)")
     if bad := ERRORS.search(text):
         raise RunError(f"ngspice in {folder}: {bad.group(0).strip()}")
     if process.returncode != 0 or DONE not in text:

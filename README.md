@@ -26,7 +26,49 @@ pre-layout design on predictive models.
                   +---------------+   +--------+
 ```
 
-RESULTS_TABLE
+## 2. Results
+
+The following table gives each row of the specification as it stands. Figures
+come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
+wire loads and 10 fF phase loads) and name their bench and corner. The loop
+figures are from one run of bench loop at tt made through the project's
+runner outside CI; CI repeats it on every landing. Rows that are not met or not
+built stand in `signoff/pending` with their reason.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.81 GHz (worst, ff) | osc bench, tt ss ff, schematic | met |
+| range_high | at least 4.5 GHz | 5.06 GHz (worst, ss) | osc bench, tt ss ff, schematic | met |
+| band_overlap | at least 5 % | 35.0 % (worst, ff) | osc bench, tt ss ff, schematic | met |
+| release_order | 1 | 1 at every corner | osc bench, tt ss ff, schematic | met |
+| order_decode | 8 states | not run | | pending |
+| lock_tt | locked | 1 | loop bench, tt, schematic | met |
+| lock_all | locked at every corner | tt only | loop bench | pending |
+| static_phase_error | at most 20 ps | 29.2 ps at tt | loop bench, tt, schematic | pending (missed) |
+| ref_spur | at most -32 dBc | -40.7 dBc at tt | loop bench, tt, schematic | pending (ss, ff) |
+| power | at most 20 mW at tt | 8.92 mW | loop bench, tt, schematic | met |
+| model_agreement | at most 20 % | no model yet | | pending |
+| phase_spacing | at most 2.0 ps | no spacing bench yet (0.11 ps worst without mismatch, osc bench, tt) | | pending |
+| bandwidth, phase margin, lock time, jitter | see `signoff/pll.limits.toml` | no model yet | | pending |
+| logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
+
+Other figures of the same runs follow.
+
+| figure | value | run |
+|---|---|---|
+| Kvco from vbp near 4 GHz | -14.0 GHz/V (band 3) | osc bench, tt, schematic |
+| Kvco from vctrl near 4 GHz | -6.9 GHz/V (band 3) | osc bench, tt, schematic |
+| vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
+| ring-to-ring error per 1 % of tail skew | 0.39 ps | osc bench, tt, schematic |
+| worst adjacent spacing error, no mismatch | 0.11 ps | osc bench, tt, schematic |
+| loop bench CPU time | 23.2 minutes (15.7 for the closed-loop run) | loop bench, tt |
+| osc bench CPU time | 7.2 minutes | osc bench, tt |
+
+The two plots below are drawn by `sim/plots.py` (`make plots`) from the
+outputs of a sign-off run, and are committed as generated files.
+
+![Tuning at tt](doc/tuning_tt.png)
+![Lock from a phase step at tt](doc/lock_tt.png)
 
 ## 3. Running
 
