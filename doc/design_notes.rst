@@ -224,4 +224,195 @@ bandwidth above the specification's 14 MHz.
 5. First closed loop
 ====================
 
-STEPS_TEXT
+The loop was first closed on behavioural stand-ins (``model/bhv``), which
+keep every block's ports, and blocks were then put on transistors one at a
+time. Each step is one run of bench loop at tt through the project's runner,
+with the blocks named in ``PHORX_BEHAVIOURAL`` left behavioural
+(``make steps`` runs them all). Steps 0 to 3 ran while C1 was 8 pF, and steps 4
+and 6 with the final 30 pF. The behavioural stand-ins take the measured
+oscillator and bias figures (vbp node 50 fF, gain 0.5, -14 GHz/V).
+
+The following table lists the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - on transistors
+     - C1
+     - locked
+     - static error, ps
+     - first offset, ps
+     - CPU, minutes
+   * - 0
+     - none
+     - 8 pF
+     - 1
+     - 2.2
+     - 30.7
+     - 4.6
+   * - 1
+     - PFD
+     - 8 pF
+     - 1
+     - 4.1
+     - 30.0
+     - 7.1
+   * - 2
+     - PFD, pumps, C1
+     - 8 pF
+     - 1
+     - 1.5
+     - 30.0
+     - 8.6
+   * - 3
+     - PFD, pumps, C1, divider, counter
+     - 8 pF
+     - 0
+     - 55.8
+     - 942.9
+     - 12.0
+   * - 4
+     - as step 3, and bias
+     - 30 pF
+     - 1
+     - 31.4
+     - 30.8
+     - 14.4
+   * - 5
+     - all but the rings, converters and release
+     - 30 pF
+     - not run
+     -
+     -
+     -
+   * - 6
+     - all
+     - 30 pF
+     - 1
+     - 29.2
+     - 31.0
+     - 22.7
+
+Step 3 did not lock because the bench placed the reference one divider cycle
+away from the edge it aimed at (first offset 943 ps instead of about 40 ps):
+with the transistor divider behind the behavioural converters the first
+settled fb edge of the timing run was not the one of the loop run. The step
+was not repeated. Step 5 was stopped after 40 CPU minutes at the 1 ps step
+that the behavioural blocks need, and has no result. Steps 3 and 5 stay on
+the pending list.
+
+The 30 ps offset that the whole loop carries at the end of its run appears
+in step 4, as soon as the bias block is on transistors, with the behavioural
+rings. It therefore comes from the bias side of the loop (the hold release
+and the start of the replica loop), not from the rings or the converters.
+
+Step 6 is the loop bench itself (CI run at tt, schematic). The following
+table lists its figures beside the run at ss. At ff the bench stops with
+"timestep too small" during start-up, so ff is not closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - band, start vctrl
+     - 3, 0.340 V
+     - 6, 0.327 V
+   * - start frequency error after the correction
+     - -12.5 MHz
+     - +8.1 MHz
+   * - first offset
+     - 31.0 ps
+     - 31.4 ps
+   * - locked (last 15 offsets within 5 ps of their mean)
+     - 1
+     - 1
+   * - mean offset of the last 15 cycles
+     - 29.2 ps
+     - 4.1 ps
+   * - ripple on vbp at 250 MHz, spur
+     - 0.30 mV, -40.7 dBc
+     - 0.026 mV, -63.8 dBc
+   * - power
+     - 8.92 mW
+     - 7.44 mW
+   * - CPU minutes, loop run and whole bench
+     - 15.7, 22.7
+     - 13.3, 19.8
+
+Note that neither loop has reached a static phase at the end of the run. At
+tt the offset rose to 34 ps within two cycles, then fell by 0.5 ps a cycle to
+26.4 ps, and at ss it fell through zero to -7.7 ps. Both meet the bench's
+lock test, and neither slipped a cycle, but the "static phase error" printed
+is the mean of a slow tail, not a settled offset. The tail is the integral
+path taking out the start frequency error (section 4). The power at tt is
+split about evenly between the 24 converters (5.2 mW in the converter bench)
+and the rest, within the 20 mW limit. The loop bench needs 22.7 CPU minutes
+at tt, over the 20-minute budget and under 30.
+
+6. Block figures
+================
+
+The following table gives the main figures of the other blocks from hand runs
+of their own benches on the schematic, each block driven through a source
+resistance and loaded by its next stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, bench
+     - figure
+     - tt
+     - ss
+     - ff
+   * - PFD, ``pfd_offset.sp``
+     - reset delay
+     - 50.3 ps
+     - 67.7 ps
+     - 39.3 ps
+   * - PFD, ``pfd_offset.sp``
+     - UP minus DN at +5 / -5 ps of offset
+     - 5.59 / -5.03 ps
+     - 5.74 / -5.04 ps
+     - 5.48 / -5.02 ps
+   * - PFD, ``pfd_window.sp``
+     - win threshold
+     - 42.5 ps
+     - 47.5 ps
+     - 37.5 ps
+   * - divider and counter, ``div_chain.sp``
+     - ratios at 5 GHz in
+     - 14, 16, 18
+     - 14, 16, 18
+     - 14, 16, 18
+   * - counter, ``div_chain.sp``
+     - fb duty at divide by 8
+     - 50.4 %
+     - 50.5 %
+     - 50.3 %
+   * - converter, ``c2c_char.sp``
+     - delay rising / falling output
+     - 27.5 / 25.3 ps
+     - 35.4 / 29.7 ps
+     - 21.5 / 19.6 ps
+   * - converter, ``c2c_char.sp``
+     - duty cycle, power
+     - 49.1 %, 217 uW
+     - 47.7 %, 182 uW
+     - 49.3 %, 278 uW
+   * - pump 1, ``cp_pump.sp``
+     - UP / DN at vdd/2
+     - 21.65 / 21.56 uA
+     - 21.08 / 20.88 uA
+     - 22.09 / 22.29 uA
+   * - pump 1, ``cp_pump.sp``
+     - net charge a locked cycle at vdd/2
+     - -0.011 fC
+     - +0.039 fC
+     - -0.036 fC
+
+The counter was checked from all 32 start states at each ratio: every state
+enters its cycle within 6 clocks. The PFD has no dead zone, and with hold high
+its largest output is 2.2 mV at every corner.

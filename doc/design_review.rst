@@ -144,25 +144,34 @@ checked against the design as built.
      - serious
      - The PFD has a hold input that keeps it in reset, so no pump current
        reaches vctrl or vbp during hold, search or reference loss.
-     - PFD bench with hold (in place); cold start in the model (planned).
+     - PFD bench ``pfd_window.sp``: with hold high the largest output is 2.2
+       mV at every corner, and the first pulse after release is normal (in
+       place, hand run); cold start in the model (planned).
    * - R2-2
      - The band is frozen after the search, and warming from -40 to 125 C can
        use up the tuning left, so the loop restarts.
      - serious
-     - vbf is made to hold the band's frequency over temperature; the osc
-       bench is to sweep temperature at fixed band.
-     - own row for the drift against the tuning left (planned).
+     - vbf sits at vss, so the fixed share runs in triode and its current
+       falls with temperature while the diode's rises. A hand run at tt gave
+       -0.2 % at -40 C and +7.8 % at 125 C for band 3 at fixed vctrl, which
+       is still more than the plan's 2 %.
+     - own row drift_margin, its temperature sweep in the osc bench
+       (planned, listed as pending).
    * - R2-3
      - Model agreement in % of the step passes a transistor loop with twice
        the model's gain.
      - serious
      - A second row divides the RMS difference by the RMS of the transistor
        response.
-     - own row model_agreement_relative (planned, with the model).
+     - own row model_agreement_relative in the configuration (planned with
+       the model, listed as pending).
    * - R2-4
      - Static phase error is measured without mismatch, so pump and PFD
        mismatch (the larger share of the budget) is absent.
      - serious
      - Fixed-seed threshold offsets on the PFD, pumps and their bias mirrors
        in the locked run, worst seed from a short pump bench.
-     - mismatch in the loop run (planned).
+     - mismatch in the loop run (planned, listed as pending). A hand run of
+       the pump bench over 8 seeds gave pump 1 mismatch of -7.6 to +18.1 %,
+       or -6.3 to +11.7 ps of offset, so the pump sources need a higher
+       current density or a trim.

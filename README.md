@@ -31,8 +31,7 @@ pre-layout design on predictive models.
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. The loop
-figures are from one run of bench loop at tt made through the project's
-runner outside CI; CI repeats it on every landing. Rows that are not met or not
+figures are from a fresh-clone run of `.ci/run`, which repeats them on every landing. Rows that are not met or not
 built stand in `signoff/pending` with their reason.
 
 | row | limit | figure | run | status |
@@ -43,14 +42,19 @@ built stand in `signoff/pending` with their reason.
 | release_order | 1 | 1 at every corner | osc bench, tt ss ff, schematic | met |
 | order_decode | 8 states | not run | | pending |
 | lock_tt | locked | 1 | loop bench, tt, schematic | met |
-| lock_all | locked at every corner | tt only | loop bench | pending |
-| static_phase_error | at most 20 ps | 29.2 ps at tt | loop bench, tt, schematic | pending (missed) |
-| ref_spur | at most -32 dBc | -40.7 dBc at tt | loop bench, tt, schematic | pending (ss, ff) |
+| lock_all | locked at every corner | 1 at tt and ss; ff stops in start-up | loop bench, tt ss ff, schematic | pending |
+| static_phase_error | at most 20 ps | 29.2 ps at tt, 4.1 ps at ss | loop bench, tt ss, schematic | pending (missed at tt) |
+| ref_spur | at most -32 dBc | -40.7 dBc at tt, -63.8 dBc at ss | loop bench, tt ss, schematic | pending (ff) |
 | power | at most 20 mW at tt | 8.92 mW | loop bench, tt, schematic | met |
 | model_agreement | at most 20 % | no model yet | | pending |
 | phase_spacing | at most 2.0 ps | no spacing bench yet (0.11 ps worst without mismatch, osc bench, tt) | | pending |
 | bandwidth, phase margin, lock time, jitter | see `signoff/pll.limits.toml` | no model yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
+
+Note that the loop meets the bench's lock test (the last 15 reference-to-feedback
+offsets lie within 5 ps of their mean, with no cycle slip) but has not reached a
+static phase by the end of its 40 cycles: at tt the offset still falls by 0.5 ps
+a cycle. The design notes (section 5) give the whole record.
 
 Other figures of the same runs follow.
 
@@ -61,7 +65,8 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.39 ps | osc bench, tt, schematic |
 | worst adjacent spacing error, no mismatch | 0.11 ps | osc bench, tt, schematic |
-| loop bench CPU time | 23.2 minutes (15.7 for the closed-loop run) | loop bench, tt |
+| loop bench CPU time | 22.7 minutes (15.7 for the closed-loop run) | loop bench, tt |
+| whole sign-off run | 23 minutes of wall time on 8 cores | `.ci/run` in a fresh clone |
 | osc bench CPU time | 7.2 minutes | osc bench, tt |
 
 The two plots below are drawn by `sim/plots.py` (`make plots`) from the
