@@ -212,11 +212,12 @@ C1 of 8 pF was tried, to put the zero near a fifth of the crossover. The hold
 switch then pulls vctrl toward its preset with a 16 ns time constant before
 the loop closes, the bench's start correction (which assumes a slow, nearly
 linear drift) left a 24 MHz error, and neither the tt nor the ss run settled
-in 40 cycles. The loop went back to 30 pF. The measured proportional
+in 40 cycles (hand runs of bench loop, schematic). The loop went back to 30 pF. The measured proportional
 correction was also about a third of the estimate above, which the model has
 to explain before C1, I2 and Rz are set again.
 
-The vbp node has about 54 fF, so the third pole lies near 700 MHz. The
+The vbp node has about 54 fF (hand run of bench ``bias_noise.sp`` at tt,
+schematic), so the third pole lies near 700 MHz. The
 bandwidth and phase margin rows are judged on the loop model, which is not
 built yet. Note that a crossover of 11.5 MHz may put the closed-loop
 bandwidth above the specification's 14 MHz.
@@ -348,7 +349,7 @@ tt the offset rose to 34 ps within two cycles, then fell by 0.5 ps a cycle to
 lock test, and neither slipped a cycle, but the "static phase error" printed
 is the mean of a slow tail, not a settled offset. The tail is the integral
 path taking out the start frequency error (section 4). The power at tt is
-split about evenly between the 24 converters (5.2 mW in the converter bench)
+split about evenly between the 24 converters (5.2 mW, hand run of bench ``c2c_char.sp`` at tt, schematic)
 and the rest, within the 20 mW limit. The loop bench needs 22.7 CPU minutes
 at tt, over the 20-minute budget and under 30.
 

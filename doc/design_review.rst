@@ -152,7 +152,8 @@ checked against the design as built.
        use up the tuning left, so the loop restarts.
      - serious
      - vbf sits at vss, so the fixed share runs in triode and its current
-       falls with temperature while the diode's rises. A hand run at tt gave
+       falls with temperature while the diode's rises. A hand run of the one-ring
+       tuning bench ``ring_tune.sp`` at tt (schematic) gave
        -0.2 % at -40 C and +7.8 % at 125 C for band 3 at fixed vctrl, which
        is still more than the plan's 2 %.
      - own row drift_margin, its temperature sweep in the osc bench

@@ -125,7 +125,8 @@ bench ``cp_pump.sp``.
 ===============================
 
 The following table lists the failures met on the behavioural loop and on the
-bench decks.
+bench decks. The loop figures come from hand runs of bench loop on the
+schematic, or with the behavioural stand-ins where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +182,12 @@ bench decks.
        GOhm shunts. The oscillator bench runs at ff.
      - Open: lock_all and the ff figures of the loop stay on the pending
        list.
+   * - First-loop step 3 (PFD, pumps, divider and counter on transistors,
+       the rest behavioural) did not lock: first offset 943 ps.
+     - With the transistor divider behind the behavioural converters, the
+       first settled fb edge of the timing run was not the one of the loop
+       run, so the reference was placed one divider cycle away.
+     - Not mended. The step stays on the pending list (first_loop_steps).
    * - Behavioural stand-ins in the core did not reach 4 GHz inside the
        window.
      - The behavioural vbp node had 1 pF behind 4 kOhm, a 4 ns time constant
