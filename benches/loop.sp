@@ -35,6 +35,7 @@ xtwin3 reftwin twinload vdrv 0 benchinv
 .subckt benchinv a y vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=4
 Np y a vdd vdd pmos_lvt l=20n nfin=4
+Cw y vss {cw}
 .ends benchinv
 
 * -----------------------------------------------------------------------------

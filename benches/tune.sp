@@ -62,7 +62,7 @@ cl23 ph23 0 10f
 * The run starts from zero with the supplies ramped, because the TSPC and PFD
 * nodes have no unique operating point. The slow nodes start where they settle.
 .include initial.spice
-.tran 2p {tstop} uic
+.tran 1p {tstop} 0 1p uic
 
 .control
 set wr_singlescale
