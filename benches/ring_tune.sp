@@ -53,7 +53,7 @@ xl8   b4 0 c2cload
 .options method=trap
 
 .control
-tran 2p 6.5n
+tran 1p 6.5n 0 1p
 
 * four periods after 2.5 ns of settling
 meas tran t_first when v(a1)=v(b1) rise=1 from=2.5n
