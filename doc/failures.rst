@@ -177,11 +177,16 @@ schematic, or with the behavioural stand-ins where the row says so.
        design notes).
    * - The loop bench at ff stops with "timestep too small" during start-up,
        at different nodes and times (0.5 to 12 ns) in every variant tried.
-     - Not found. Tried: supply ramps of 200 ps and 1 ns, 10 fF on the
-       reference and control inputs, Gear integration, a 2 ps step, and 10
-       GOhm shunts. The oscillator bench runs at ff.
-     - Open: lock_all and the ff figures of the loop stay on the pending
-       list.
+     - The 3 ps maximum step. At ff and -40 C the kit's node time constants
+       are 0.1 to 0.3 ps and the node charges lie far below ngspice's charge
+       tolerance, so the step is never shortened, trapezoidal integration
+       rings past the rails and the run stops at whichever node comes first.
+       The bench's three-inverter reference buffer alone stops at 0.52 ns
+       at 3 ps and runs to its end at 1 ps (hand runs).
+     - Every oscillator-side bench and every hand-run block bench runs at a
+       1 ps maximum step, and the bench buffers carry their wire loads. The
+       loop bench keeps 3 ps until it is rebuilt on the two-run method, so
+       lock_all at ff stays on the pending list.
    * - First-loop step 3 (PFD, pumps, divider and counter on transistors,
        the rest behavioural) did not lock: first offset 943 ps.
      - With the transistor divider behind the behavioural converters, the
