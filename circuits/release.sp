@@ -25,6 +25,13 @@ Nt4n   d1    ph16  vss   vss nmos_lvt l=20n nfin=1  $ as Nt0p
 Nt5p   d2    ph20  vdd   vdd pmos_lvt l=20n nfin=2  $ as Nt0p, ring 2 data
 Nt5n   d2    ph20  vss   vss nmos_lvt l=20n nfin=1  $ as Nt0p
 
+* late sampler clock
+* The 90 degree samplers clock on ph6 rising through c270 rather than on ph18
+* falling. The converters fall sooner than they rise, and with the ph18 edge a
+* ring at +240 degrees left under 12 ps of setup at ss.
+Nt6p   c90s  c270  vdd   vdd pmos_lvt l=20n nfin=2  $ as Nt0p
+Nt6n   c90s  c270  vss   vss nmos_lvt l=20n nfin=1  $ as Nt0p
+
 * arm
 * c180 and c270 are high while ring 0 is held, and armb falls at the first rise of
 * c270 after ring 0 starts, when both are high. en1 and en2 then rise on the next
@@ -40,13 +47,24 @@ Nasc   armb  c270  ea    vss nmos_lvt l=20n nfin=1  $ as Nasa
 Nasd   ea    ma    vss   vss nmos_lvt l=20n nfin=1  $ as Nasa
 
 * ring release
-* en1 and en2 are dynamic while their clock is high, and are restored every cycle.
+* en1 and en2 are charged while their clock is low. The overlap of the hold
+* pull-ups in the rings pumps a floating enable above the supply every cycle, so
+* a keeper holds each one at the supply once it is high. The keeper is cut while
+* go is low to avoid a fight with the pull-down on a restart.
 Ne1a   u1    armb  vdd   vdd pmos_lvt l=20n nfin=4  $ charges the ring 1 hold gates in about 10 ps
 Ne1b   en1   c180  u1    vdd pmos_lvt l=20n nfin=4  $ as Ne1a
 Ne1c   en1   gob   vss   vss nmos_lvt l=20n nfin=2  $ holds ring 1 while go is low
+Nk1p   k1    en1   vdd   vdd pmos_lvt l=20n nfin=1  $ minimum keeper sense inverter, light on en1
+Nk1n   k1    en1   vss   vss nmos_lvt l=20n nfin=1  $ as Nk1p
+Nk1a   w1    gob   vdd   vdd pmos_lvt l=20n nfin=4  $ keeper cut, as Nk1b
+Nk1b   en1   k1    w1    vdd pmos_lvt l=20n nfin=4  $ 28 mV over the supply at ff, 2 fins gave 38 and 8 gave 19
 Ne2a   u2    armb  vdd   vdd pmos_lvt l=20n nfin=4  $ as Ne1a, ring 2
 Ne2b   en2   c270  u2    vdd pmos_lvt l=20n nfin=4  $ as Ne1a
 Ne2c   en2   gob   vss   vss nmos_lvt l=20n nfin=2  $ as Ne1c
+Nk2p   k2    en2   vdd   vdd pmos_lvt l=20n nfin=1  $ as Nk1p
+Nk2n   k2    en2   vss   vss nmos_lvt l=20n nfin=1  $ as Nk1p
+Nk2a   w2    gob   vdd   vdd pmos_lvt l=20n nfin=4  $ as Nk1a
+Nk2b   en2   k2    w2    vdd pmos_lvt l=20n nfin=4  $ as Nk1b
 
 * order samplers
 * Ring 1 (d1) and ring 2 (d2) are sampled at 0 and 90 degrees of ring 0.
@@ -62,12 +80,12 @@ N1sc   order1 c0   f1    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N1sd   f1    m1    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 
 N0ma   a0    d1    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0mb   m0    c90   a0    vdd pmos_lvt l=20n nfin=1  $ as N1ma
+N0mb   m0    c90s  a0    vdd pmos_lvt l=20n nfin=1  $ as N1ma
 N0mc   m0    c270  b0    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N0md   b0    d1    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 N0sa   e0    m0    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
 N0sb   order0 c270 e0    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0sc   order0 c90  f0    vss nmos_lvt l=20n nfin=1  $ as N1ma
+N0sc   order0 c90s f0    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N0sd   f0    m0    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 
 N3ma   a3    d2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
@@ -80,12 +98,12 @@ N3sc   order3 c0   f3    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N3sd   f3    m3    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 
 N2ma   a2    d2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2mb   m2    c90   a2    vdd pmos_lvt l=20n nfin=1  $ as N1ma
+N2mb   m2    c90s  a2    vdd pmos_lvt l=20n nfin=1  $ as N1ma
 N2mc   m2    c270  b2    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N2md   b2    d2    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 N2sa   e2    m2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
 N2sb   order2 c270 e2    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2sc   order2 c90  f2    vss nmos_lvt l=20n nfin=1  $ as N1ma
+N2sc   order2 c90s f2    vss nmos_lvt l=20n nfin=1  $ as N1ma
 N2sd   f2    m2    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
 
 * wire loads
@@ -131,4 +149,9 @@ Cw39    order0 vss {cw}
 Cw40    order1 vss {cw}
 Cw41    order2 vss {cw}
 Cw42    order3 vss {cw}
+Cw43    k1     vss {cw}
+Cw44    w1     vss {cw}
+Cw45    k2     vss {cw}
+Cw46    w2     vss {cw}
+Cw47    c90s   vss {cw}
 .ends release

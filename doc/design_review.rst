@@ -156,15 +156,15 @@ checked against the design as built.
        tuning bench ``ring_tune.sp`` at tt (schematic) gave
        -0.2 % at -40 C and +7.8 % at 125 C for band 3 at fixed vctrl, which
        is still more than the plan's 2 %.
-     - own row drift_margin, its temperature sweep in the osc bench
-       (planned, listed as pending).
+     - row drift_margin, from the temperature sweep of the osc bench (see
+       DR-14 to DR-27 below for its status).
    * - R2-3
      - Model agreement in % of the step passes a transistor loop with twice
        the model's gain.
      - serious
      - A second row divides the RMS difference by the RMS of the transistor
        response.
-     - own row model_agreement_relative in the configuration (planned with
+     - row model_agreement_relative, read from the step bench (planned with
        the model, listed as pending).
    * - R2-4
      - Static phase error is measured without mismatch, so pump and PFD
@@ -176,3 +176,125 @@ checked against the design as built.
        the pump bench over 8 seeds gave pump 1 mismatch of -7.6 to +18.1 %,
        or -6.3 to +11.7 ps of offset, so the pump sources need a higher
        current density or a trim.
+
+4. Findings on the first closed loop
+====================================
+
+The first transistor loop was reviewed again by reading its netlists, benches
+and notes, with hand runs on the ff stop and a reading of the later plan
+against its budgets. The following table lists those findings and their
+status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-14
+     - The pump reference copies vbn with 2 fins sized for 15.6 uA a fin while
+       the tail runs near 4 uA a fin, so both pumps carry about 5.6 uA, a
+       quarter of their design current.
+     - serious
+     - Size the pump reference from the tail's own current density and bias
+       the pump bench from the bias block at the loop's operating point.
+     - loop bench prints the UP and DN currents at its own bias (planned,
+       with the loop resized on the model).
+   * - DR-15
+     - The proportional path moves vbp alone, where the gain is -6.3 GHz/V
+       and compresses to -2.8 GHz/V over a 20 uA kick, but the loop was sized
+       with -14 GHz/V measured while vctrl moves.
+     - serious
+     - The osc bench measures the gain from vbp alone in every band and its
+       compression over one kick. Loop sizing, spur and model use it.
+     - osc bench figures ``bandN_kvco_vbp_alone_ghz_per_v`` and
+       ``bandN_vbp_compression_pct`` (STATUS_DR15).
+   * - DR-16
+     - With 5.6 uA pumps the loop crosses near 2 MHz, a quarter of the 8 MHz
+       minimum, and the spread over ratio, band and corner exceeds the
+       1.75 times window.
+     - serious
+     - Size from the measured gains with the zero at a fourth to a fifth of
+       the crossover, pump current scaled with N, a zero that tracks the
+       oscillator.
+     - rows bandwidth_low, bandwidth_high, phase_margin (planned, model).
+   * - DR-17
+     - The lock test passes a loop that still drifts 0.7 ps a cycle.
+     - serious
+     - Lock also needs the fitted slope of the last 15 offsets under 0.1 ps a
+       cycle.
+     - row lock_settled (planned, listed as pending).
+   * - DR-18
+     - Converter spread, ring-to-ring error and cell mismatch predict 2.3 to
+       2.5 ps of spacing error at ss.
+     - serious
+     - Build the spacing bench at every corner and cut the dominant term.
+     - row phase_spacing, spacing bench (STATUS_DR18).
+   * - DR-19
+     - vbp noise of 11.6 to 15.1 nV/sqrt(Hz) gives 2 to 6 ps of jitter on its
+       own.
+     - serious
+     - More pump 2 current with a smaller zero resistance, and filtering at
+       the replica output.
+     - row jitter with jitter by source (planned, noise budget).
+   * - DR-20
+     - The loop bench stops with "timestep too small" at ff.
+     - serious
+     - Traced to the time step (DR-21), not to a block.
+     - row lock_all at ff (planned, loop bench rebuilt at 1 ps).
+   * - DR-21
+     - A 3 ps step rings past the rails at ff and -40 C, because the node
+       charges lie far below the charge tolerance and the step is never
+       shortened.
+     - serious
+     - A maximum step of 1 ps in every transistor bench, figures checked
+       again at 1 ps, the benches' own buffers given their wire loads.
+     - osc bench and every oscillator-side bench at 1 ps (in place); the
+       osc figures at tt moved by under 0.1 % from the 2 ps run; the loop
+       bench keeps 3 ps until it is rebuilt (listed under lock_all).
+   * - DR-22
+     - The release block's dynamic enable nodes are pumped about 155 mV above
+       the supply at ff through the gate overlap of the hold pull-ups.
+     - moderate
+     - Hold each node with a weak keeper or drive it statically.
+     - osc bench prints ``release_node_peak_v`` at every corner
+       (STATUS_DR22).
+   * - DR-23
+     - A 40-cycle transistor run does not settle under the slope test, and
+       passing it takes 50 to 70 cycles, over an hour a corner.
+     - serious
+     - The specification's two-run method: a settling run with the fitted
+       behavioural oscillator and dividers, then transistors alone in lock.
+     - rows lock_all, lock_settled, static_phase_error (planned).
+   * - DR-24
+     - The transistor runs in one bench cost 50 to 57 CPU minutes a corner,
+       beyond the CI aim.
+     - serious
+     - The step response is its own bench, so that the runs spread over the
+       workers; the loop at 3.5 and 4.5 GHz is a make target.
+     - CI wall time and the CPU table of the design notes (in place for the
+       oscillator benches, planned for loop and step).
+   * - DR-25
+     - The loop repairs did not fit one piece of work, and a bundled attempt
+       landed nothing.
+     - serious
+     - The work is split so that each part lands on its own.
+     - each landing.
+   * - DR-26
+     - Pump mismatch of +11.7 ps and +4.8 ps of systematic charge from unequal
+       gate paths bring the static phase error to 23.5 ps at ss.
+     - serious
+     - One gate path for each of up, dn, upb and dnb, and pump 1 sources sized
+       for under 6 ps worst of 8 seeds.
+     - row static_phase_error with mismatch, pump bench at the loop's bias
+       (planned, listed as pfd_pump_edges, pump_mismatch, mismatch_loop).
+   * - DR-27
+     - The oscillator rows came after the loop that depends on them, so a
+       spacing or noise fix would repeat the loop sizing.
+     - serious
+     - Spacing, order decode and drift are finished first, then the loop is
+       sized.
+     - rows phase_spacing, order_decode, drift_margin (STATUS_DR27).

@@ -1,0 +1,89 @@
+* phorxclock gain bench: oscillator, bias and converters through a vctrl and vbp sequence
+* =============================================================================
+* gain.sp  Oscillator frequency over steps of vctrl and of current into vbp
+* =============================================================================
+.include header.spice
+.include cells.spice
+.include parents.spice
+
+* run settings, overridden by params.spice
+.param tgo=1.5n tedge=20p
+.param t1=3.5n t2=5n t3=6.5n t4=8n t5=9.5n tstop=11n
+.param v0=0.35 v1=0.375 v2=0.35 v3=0.35 v4=0.5 v5=0.2
+.param i0=0 i1=0 i2=0 i3=0 i4=0 i5=0
+.param band0=1 band1=1 band2=0
+.include params.spice
+.include temperature.spice
+
+* -----------------------------------------------------------------------------
+* Supply, control voltage, vbp current and static controls
+* -----------------------------------------------------------------------------
+* Segment k ends at tk (the last at tstop) and holds vctrl at vk and the
+* current into vbp at ik. The first segment holds the start-up and the release.
+* ivbp is a bench stimulus standing in for the pump current on vbp.
+vdd   vdd  0 pwl(0 0 200p {vdd})
+vtune vts  0 pwl(0 {v0} {t1} {v0} {t1+tedge} {v1} {t2} {v1} {t2+tedge} {v2}
++ {t3} {v2} {t3+tedge} {v3} {t4} {v3} {t4+tedge} {v4} {t5} {v4} {t5+tedge} {v5})
+rtune vts  vctrl 10k
+ivbp  0    vbp  pwl(0 {i0} {t1} {i0} {t1+tedge} {i1} {t2} {i1} {t2+tedge} {i2}
++ {t3} {i2} {t3+tedge} {i3} {t4} {i3} {t4+tedge} {i4} {t5} {i4} {t5+tedge} {i5})
+vb0   b0s  0 {vdd*band0}
+vb1   b1s  0 {vdd*band1}
+vb2   b2s  0 {vdd*band2}
+vhold hs   0 0
+vgo   gos  0 pwl(0 0 {tgo} 0 {tgo+20p} {vdd})
+rb0   b0s  band0 1k
+rb1   b1s  band1 1k
+rb2   b2s  band2 1k
+rhold hs   hold  1k
+rgo   gos  go    1k
+
+* temperature probe, off the core's supply
+vprobe probe 0 0.35
+Nprobe probe probe 0 0 nmos_lvt l=20n nfin=2
+
+* -----------------------------------------------------------------------------
+* Oscillator core and its phase loads
+* -----------------------------------------------------------------------------
+xcore vctrl vbp vbf vbn band0 band1 band2 hold go div
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23
++ order0 order1 order2 order3 vdd 0 core
+cl0  ph0  0 10f
+cl1  ph1  0 10f
+cl2  ph2  0 10f
+cl3  ph3  0 10f
+cl4  ph4  0 10f
+cl5  ph5  0 10f
+cl6  ph6  0 10f
+cl7  ph7  0 10f
+cl8  ph8  0 10f
+cl9  ph9  0 10f
+cl10 ph10 0 10f
+cl11 ph11 0 10f
+cl12 ph12 0 10f
+cl13 ph13 0 10f
+cl14 ph14 0 10f
+cl15 ph15 0 10f
+cl16 ph16 0 10f
+cl17 ph17 0 10f
+cl18 ph18 0 10f
+cl19 ph19 0 10f
+cl20 ph20 0 10f
+cl21 ph21 0 10f
+cl22 ph22 0 10f
+cl23 ph23 0 10f
+
+* The run starts from zero with the supplies ramped, because the TSPC and PFD
+* nodes have no unique operating point. The slow nodes start where they settle.
+.include initial.spice
+.tran 1p {tstop} 0 1p uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran probe_current find i(vprobe) at=100p
+wrdata gain.txt v(vbp) v(vctrl) v(vbn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23)
+echo PHORX_RUN_COMPLETE
+.endc
+.end
