@@ -211,7 +211,9 @@ status.
      - The osc bench measures the gain from vbp alone in every band and its
        compression over one kick. Loop sizing, spur and model use it.
      - osc bench figures ``bandN_kvco_vbp_alone_ghz_per_v`` and
-       ``bandN_vbp_compression_pct`` (STATUS_DR15).
+       ``bandN_vbp_compression_pct`` (in place). At tt the gain from vbp alone
+       is -6.9 to -7.9 GHz/V and compresses by 57 to 66 % over a 20 uA kick
+       (osc bench, schematic).
    * - DR-16
      - With 5.6 uA pumps the loop crosses near 2 MHz, a quarter of the 8 MHz
        minimum, and the spread over ratio, band and corner exceeds the
@@ -232,7 +234,10 @@ status.
        2.5 ps of spacing error at ss.
      - serious
      - Build the spacing bench at every corner and cut the dominant term.
-     - row phase_spacing, spacing bench (STATUS_DR18).
+     - row phase_spacing, spacing bench (in place). The bench reads 3.46 ps
+       at tt, 4.83 ps at ss and 3.83 ps at ff, above the prediction, with
+       the cells the larger term. Still open, listed as pending with three
+       attempts.
    * - DR-19
      - vbp noise of 11.6 to 15.1 nV/sqrt(Hz) gives 2 to 6 ps of jitter on its
        own.
@@ -261,7 +266,9 @@ status.
      - moderate
      - Hold each node with a weak keeper or drive it statically.
      - osc bench prints ``release_node_peak_v`` at every corner
-       (STATUS_DR22).
+       (in place). A gated keeper on each node holds the peak at 22 to 30 mV
+       above the supply (0.722 V at tt, osc bench), and the release order
+       and order decode hold.
    * - DR-23
      - A 40-cycle transistor run does not settle under the slope test, and
        passing it takes 50 to 70 cycles, over an hour a corner.
@@ -297,4 +304,5 @@ status.
      - serious
      - Spacing, order decode and drift are finished first, then the loop is
        sized.
-     - rows phase_spacing, order_decode, drift_margin (STATUS_DR27).
+     - rows order_decode and drift_margin (in place, met at tt in the osc
+       bench), phase_spacing (in place, not met, listed as pending).

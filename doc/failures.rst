@@ -249,3 +249,68 @@ counter, from hand runs of benches ``pfd_offset.sp``, ``pfd_window.sp``,
        8-state cycle.
      - Found by enumerating the 32 start states before building.
      - Other feedback: every state enters its cycle within 6 clocks.
+
+6. Oscillator rows at 1 ps
+==========================
+
+The following table lists the failures met while the oscillator's remaining
+rows were built. Figures come from hand runs on the schematic of the osc and
+spacing benches, or of the new state runs, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Release enables en1 and en2 rose to 0.836 V at tt and 0.890 V at ff,
+       136 to 155 mV above the supply.
+     - Each enable floats high while its clock is high, and the gate overlap
+       of the 16-fin hold pull-ups couples the ring swing into it.
+     - A keeper of a minimum sense inverter and a 4-fin PMOS, cut by go. The
+       peak is now 0.723 V at tt and 0.765 V at ff. 2 fins gave 0.773 V and 8
+       fins 0.754 V at ff.
+   * - At ss, states with a ring at +240 degrees decoded wrongly (codes 3, 15,
+       12 and 15 for 2, 14, 8 and 11).
+     - The 90-degree samplers were clocked by ph18 falling while their data
+       fell from ph16 rising. The converters fall about 7 ps sooner than they
+       rise, and the tap inverters add 3.5 ps, so setup fell to 11.4 ps.
+     - Those samplers clock on ph6 rising through c270 and an added
+       inverter. Setup is about 28 ps and hold 17 ps at ss, and all eight
+       states decode at tt, ss and ff.
+   * - A bench-side release block started at a random time released both
+       rings at once.
+     - A go edge just before c270 rises leaves the dynamic arm master half
+       charged (0.31 V), and both enables creep up until the keepers latch.
+     - The state runs start that block from the core's own enables. In the
+       core ring 0 is held when go rises, so this needs go pulsed low for
+       under a ring-0 cycle. The start-up sequencer must keep go low for
+       several ring cycles on a restart.
+   * - The drift sweep read the corner's own temperature at every point.
+     - ngspice keeps the header's ``.temp`` over a later ``.options temp``.
+     - A ``.temp`` line in an include after the header. A probe device's
+       current is printed at every temperature, and the bench fails if two
+       points read the same.
+   * - Band 0 gave no frequency in fixed 0.25 ns windows.
+     - At 2.3 GHz such a window holds no whole period.
+     - The last two periods of each of the 24 outputs are read and
+       averaged.
+   * - Frequencies after a vctrl step still moved 0.23 % in 1.5 ns segments,
+       and 0.5 % at the window's top edge.
+     - vbp follows the replica with a 0.3 to 0.4 ns time constant and a long
+       tail, worst in band 0.
+     - Each gain run is released at the preset and steps in order of size,
+       with 2 ns after each vctrl step, and every segment is checked for
+       settling against its own tolerance.
+   * - Phase spacing with fixed-seed mismatch reads 3.46 ps at tt, 4.83 ps at
+       ss and 3.83 ps at ff, against 2.0 ps and a prediction of 2.2 to 2.5 ps.
+     - With mismatch split by block at tt, the ring cells alone give 1.09 ps
+       of spacing rms and the converters alone 0.53 ps. The cells' share
+       splits into ring-to-ring error and an offset between the two outputs
+       of a cell, each about twice the budget's 0.35 ps. At ss the
+       ring-to-ring term grows to 0.90 ps with the lower coupling.
+     - Open, listed as pending. A cell with pair, loads and tails at twice
+       the length and fins gave 1.93 ps at tt but 2.77 ps at ss and 3.22 ps
+       at ff, and was not applied. Shorter gate capacitors with a larger cell
+       lost 4 GHz from every band.
