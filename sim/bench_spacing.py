@@ -117,19 +117,7 @@ def seed_result(corner, folder, text):
 
 def tune(corner, points, tag):
     """[(freq, mean vbp)] for each (band, vctrl), from the nominal core in short tune runs."""
-    folders = [deck.prepare(corner, deck.ROOT / "benches" / "tune.sp", f"{tag}_b{band}_v{vctrl:.3f}",
-                            operating.tune_params(corner, band, vctrl, FIND_STOP)) for band, vctrl in points]
-    logs = deck.run_all(folders, WORKERS)
-    found = []
-    for folder in folders:
-        data = waves.read_wrdata(folder / "tune.txt")
-        edges = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
-        edges = edges[edges > FIND_SETTLE]
-        if len(edges) < 3:
-            raise deck.RunError(f"the oscillator gave {len(edges)} edges after {FIND_SETTLE * 1e9:g} ns in {folder}")
-        inside = (data.time >= edges[0]) & (data.time <= edges[-1])
-        found.append((measure.frequency(edges), float(np.mean(data["vbp"][inside]))))
-    return found, sum(cpu for _, cpu in logs.values())
+    return operating.tune(corner, points, tag, WORKERS, FIND_STOP, FIND_SETTLE)
 
 
 def find_point(corner, target=TARGET, tag="find"):

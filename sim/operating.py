@@ -36,18 +36,18 @@ def tune_params(corner, band, vctrl, stop=STOP):
     return band_params(band) | {"vtune": f"{vctrl:.5f}", "tstop": f"{stop:.4e}"}
 
 
-def tune(corner, points, tag="tune", workers=2):
+def tune(corner, points, tag="tune", workers=2, stop=STOP, settle=SETTLE):
     """[(freq, mean vbp)] for each (band, vctrl), from the oscillator with its bias and converters."""
     folders = [deck.prepare(corner, deck.ROOT / "benches" / "tune.sp", f"{tag}_b{band}_v{vctrl:.3f}",
-                            tune_params(corner, band, vctrl)) for band, vctrl in points]
+                            tune_params(corner, band, vctrl, stop)) for band, vctrl in points]
     logs = deck.run_all(folders, workers)
     found = []
     for folder in folders:
         data = waves.read_wrdata(folder / "tune.txt")
         edges = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
-        edges = edges[edges > SETTLE]
+        edges = edges[edges > settle]
         if len(edges) < 3:
-            raise deck.RunError(f"the oscillator gave {len(edges)} edges after {SETTLE * 1e9:g} ns in {folder}")
+            raise deck.RunError(f"the oscillator gave {len(edges)} edges after {settle * 1e9:g} ns in {folder}")
         inside = (data.time >= edges[0]) & (data.time <= edges[-1])
         found.append((measure.frequency(edges), float(np.mean(data["vbp"][inside]))))
     return found, sum(cpu for _, cpu in logs.values())
