@@ -417,3 +417,140 @@ resistance and loaded by its next stage.
 The counter was checked from all 32 start states at each ratio: every state
 enters its cycle within 6 clocks. The PFD has no dead zone, and with hold high
 its largest output is 2.2 mV at every corner.
+
+7. Oscillator rows
+==================
+
+The oscillator rows are measured by two benches at every corner, at a 1 ps
+maximum step. Bench osc makes one run a band on the whole core (bias, TRO,
+24 converters into 10 fF, release, divider and dummies). Each run is
+released at the preset (vctrl at vdd/2), then steps vctrl by 25 mV, injects
+2 uA and then 20 uA into vbp with vctrl held, and ends at the two edges of
+the pumps' window. Every segment is checked for settling before its
+frequency is read. Bench spacing runs the same core at 4.0 GHz with a
+threshold offset on every transistor, drawn with a sigma of 15 mV/sqrt(nfin)
+from seeds 1 to 8. The following table gives their figures from the CI run
+of this revision (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - range, GHz
+     - 2.31 to 6.01
+     - 2.12 to 5.06
+     - 2.81 to 7.14
+   * - worst band overlap, largest band step
+     - 41.7 %, 11.2 %
+     - 44.9 %, 8.5 %
+     - 35.1 %, 12.2 %
+   * - release order, states decoded
+     - 1, 8
+     - 1, 8
+     - 1, 8
+   * - peak of the release enables
+     - 0.722 V
+     - 0.684 V
+     - 0.760 V
+   * - search band at the preset
+     - 3
+     - 6
+     - 1
+   * - drift of that band, -40 to 125 C
+     - 5.41 %
+     - 4.11 %
+     - 7.61 %
+   * - tuning left after the search, drift margin
+     - 17.5 %, 12.1 %
+     - 15.3 %, 11.2 %
+     - 15.3 %, 7.7 %
+   * - gain from vbp alone, bands 0 to 7, GHz/V
+     - -6.9 to -7.9
+     - -5.1 to -6.0
+     - -9.2 to -10.2
+   * - its compression over a 20 uA kick
+     - 57 to 66 %
+     - 55 to 66 %
+     - 57 to 71 %
+   * - gain from vctrl at the preset, GHz/V
+     - -8.0 to -9.0
+     - -7.2 to -7.8
+     - -8.4 to -10.0
+   * - ring-to-ring error per 1 % of tail skew
+     - 0.33 ps
+     - 0.68 ps
+     - 0.22 ps
+   * - spacing error without mismatch
+     - 0.06 ps
+     - 0.82 ps
+     - 0.06 ps
+   * - worst spacing error, seeds 1 to 8
+     - 3.46 ps (seed 4)
+     - 4.83 ps (seed 5)
+     - 3.83 ps (seed 4)
+
+The drift margin is the tuning left after the band search, less the drift.
+The search lands within half the largest band step at the preset plus 1.6 %
+of count error of the target, and the room is what is left between the
+target and the band's reach at the tighter window edge. The drift is the
+full spread of the search band's frequency over -40, 0, 25, 75 and 125 C at
+fixed band, supply and vctrl. It is not monotonic: at tt the band is slowest
+near 0 C and 5 % faster at 125 C, because the diode loads' current rises with
+temperature while the triode share on vbf falls.
+
+Note that the gain that the proportional path sees is about half the gain
+from vbp measured while vctrl moves (-11 to -16 GHz/V), and it loses 55 to
+71 % over a kick of pump 2's design current. The loop must be sized on the
+small-signal figure, with the kick kept well below 20 uA times Rz.
+
+The phase spacing row is not met. With the offsets applied to one block
+at a time (hand runs at tt, band 3), the ring cells alone give 1.09 ps of
+spacing rms and the converters alone 0.53 ps. The cells' share is split
+between ring-to-ring error and an offset between the two outputs of each
+cell, which moves its two crossings apart. Three cell resizes were tried in
+copies (``doc/failures.rst``, section 6), and the best gave 1.93 ps at tt
+but 2.77 ps at ss and 3.22 ps at ff. The next attempt needs more area in the
+pair and loads together with a converter behind a buffer, checked at ss.
+
+8. Bench CPU time
+=================
+
+The following table gives the CPU minutes of each bench at each corner from
+the CI run of this revision, with every bench of the three corners sharing 8
+cores. Every transistor bench runs at a 1 ps maximum step, except the loop
+bench, which keeps 3 ps until it is rebuilt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - workers
+     - tt
+     - ss
+     - ff
+   * - osc
+     - 2
+     - 44.8
+     - 40.4
+     - 46.4
+   * - spacing
+     - 3
+     - 16.4
+     - 15.2
+     - 17.4
+   * - loop
+     - 2
+     - 48.5
+     - 42.5
+     - stops at start-up
+
+The whole sign-off run took 52 minutes of wall time, over the 45-minute aim.
+The osc bench is the largest part, since its gain runs last 12.75 ns each at
+1 ps. Run alone at tt it takes about 33 CPU minutes. The loop bench's tune
+runs now also run at 1 ps, which raised it from 22.7 to about 42 to 48 CPU
+minutes a corner under the shared load. In the same run the loop at tt gave
+a mean offset of 32.1 ps over its last 15 cycles (29.2 ps before the release
+block changed), -40.1 dBc and 8.93 mW, and at ss 2.8 ps and -62.6 dBc.

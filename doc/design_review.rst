@@ -266,9 +266,9 @@ status.
      - moderate
      - Hold each node with a weak keeper or drive it statically.
      - osc bench prints ``release_node_peak_v`` at every corner
-       (in place). A gated keeper on each node holds the peak at 22 to 30 mV
-       above the supply (0.722 V at tt, osc bench), and the release order
-       and order decode hold.
+       (in place). A gated keeper on each node holds the peak at 19 to 25 mV
+       above the supply (0.722 V at tt, 0.684 V at ss, 0.760 V at ff, osc
+       bench), and the release order and order decode hold.
    * - DR-23
      - A 40-cycle transistor run does not settle under the slope test, and
        passing it takes 50 to 70 cycles, over an hour a corner.

@@ -30,47 +30,52 @@ pre-layout design on predictive models.
 
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
-wire loads and 10 fF phase loads) and name their bench and corner. The loop
-figures are from a fresh-clone run of `.ci/run`, which repeats them on every landing. Rows that are not met or not
+wire loads and 10 fF phase loads) and name their bench and corner. They are
+from a fresh-clone run of `.ci/run`, which repeats them on every landing. The
+oscillator benches run at a 1 ps maximum step. Rows that are not met or not
 built stand in `signoff/pending` with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.81 GHz (worst, ff) | osc bench, tt ss ff, schematic | met |
 | range_high | at least 4.5 GHz | 5.06 GHz (worst, ss) | osc bench, tt ss ff, schematic | met |
-| band_overlap | at least 5 % | 35.0 % (worst, ff) | osc bench, tt ss ff, schematic | met |
+| band_overlap | at least 5 % | 35.1 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | release_order | 1 | 1 at every corner | osc bench, tt ss ff, schematic | met |
-| order_decode | 8 states | not run | | pending |
+| order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
+| drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
+| phase_spacing | at most 2.0 ps | 3.46 ps at tt, 4.83 ps at ss, 3.83 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
 | lock_tt | locked | 1 | loop bench, tt, schematic | met |
-| lock_all | locked at every corner | 1 at tt and ss; ff stops in start-up | loop bench, tt ss ff, schematic | pending |
-| static_phase_error | at most 20 ps | 29.2 ps at tt, 4.1 ps at ss | loop bench, tt ss, schematic | pending (missed at tt) |
-| ref_spur | at most -32 dBc | -40.7 dBc at tt, -63.8 dBc at ss | loop bench, tt ss, schematic | pending (ff) |
-| power | at most 20 mW at tt | 8.92 mW | loop bench, tt, schematic | met |
-| model_agreement | at most 20 % | no model yet | | pending |
-| phase_spacing | at most 2.0 ps | no spacing bench yet (0.11 ps worst without mismatch, osc bench, tt) | | pending |
+| lock_all | locked at every corner | 1 at tt and ss; ff stops in start-up at the loop bench's 3 ps step | loop bench, tt ss ff, schematic | pending |
+| lock_settled | at most 0.1 ps a cycle | slope not fitted yet | | pending |
+| static_phase_error | at most 20 ps | 32.1 ps at tt, 2.8 ps at ss | loop bench, tt ss, schematic | pending (missed at tt) |
+| ref_spur | at most -32 dBc | -40.1 dBc at tt, -62.6 dBc at ss | loop bench, tt ss, schematic | pending (ff) |
+| power | at most 20 mW at tt | 8.93 mW | loop bench, tt, schematic | met |
+| model_agreement, model_agreement_relative | at most 20 % | no model or step bench yet | | pending |
 | bandwidth, phase margin, lock time, jitter | see `signoff/pll.limits.toml` | no model yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
 
-Note that the loop meets the bench's lock test (the last 15 reference-to-feedback
-offsets lie within 5 ps of their mean, with no cycle slip) but has not reached a
-static phase by the end of its 40 cycles: at tt the offset still falls by 0.5 ps
-a cycle. The design notes (section 5) give the whole record.
+Note that the loop meets the bench's old lock test (the last 15
+reference-to-feedback offsets lie within 5 ps of their mean, with no cycle
+slip) but has not reached a static phase by the end of its 40 cycles: at tt
+the offset still falls by 0.4 to 0.5 ps a cycle. The loop is the first loop,
+unchanged apart from the release block, and is rebuilt later. The design notes (sections
+5 and 7) give the whole record.
 
 Other figures of the same runs follow.
 
 | figure | value | run |
 |---|---|---|
-| Kvco from vbp near 4 GHz | -14.0 GHz/V (band 3) | osc bench, tt, schematic |
-| Kvco from vctrl near 4 GHz | -6.9 GHz/V (band 3) | osc bench, tt, schematic |
+| gain from vbp alone near 4 GHz | -7.3 GHz/V (tt, band 3) | osc bench, schematic |
+| its compression over a 20 uA kick | 55 to 71 % | osc bench, tt ss ff, schematic |
+| gain from vctrl at the preset | -7.2 to -10.0 GHz/V | osc bench, tt ss ff, schematic |
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
-| ring-to-ring error per 1 % of tail skew | 0.39 ps | osc bench, tt, schematic |
-| worst adjacent spacing error, no mismatch | 0.11 ps | osc bench, tt, schematic |
-| loop bench CPU time | 22.7 minutes (15.7 for the closed-loop run) | loop bench, tt |
-| whole sign-off run | 23 minutes of wall time on 8 cores | `.ci/run` in a fresh clone |
-| osc bench CPU time | 7.2 minutes | osc bench, tt |
+| ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
+| peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
+| CPU time a corner | osc 40 to 46, spacing 15 to 17, loop 42 to 48 minutes | `.ci/run`, 8 cores shared |
+| whole sign-off run | 52 minutes of wall time on 8 cores | `.ci/run` in a fresh clone |
 
 The two plots below are drawn by `sim/plots.py` (`make plots`) from the
-outputs of a sign-off run, and are committed as generated files.
+outputs of an earlier sign-off run, and are committed as generated files.
 
 ![Tuning at tt](doc/tuning_tt.png)
 ![Lock from a phase step at tt](doc/lock_tt.png)
