@@ -506,6 +506,17 @@ from vbp measured while vctrl moves (-11 to -16 GHz/V), and it loses 55 to
 71 % over a kick of pump 2's design current. The loop must be sized on the
 small-signal figure, with the kick kept well below 20 uA times Rz.
 
+The gains are read at the preset vctrl (vdd/2) in every band. At tt the loop
+bench starts band 3 at 0.340 V, 10 mV from that point. The 20 uA kick is pump
+2's design current, while the pumps carry about 5.6 uA at the loop's own bias
+(design review, DR-14), so the 2 uA and 20 uA steps bracket the loop's kick.
+The pump currents at the loop's own bias and the gain at its locked vctrl are
+measured when the loop is resized on the model.
+
+The spacing error without mismatch at ss (0.82 ps) is read at the end of the
+preset segment, 2 ns after the release, and may still hold some of the
+release transient. It is not explained yet.
+
 The phase spacing row is not met. With the offsets applied to one block
 at a time (hand runs at tt, band 3), the ring cells alone give 1.09 ps of
 spacing rms and the converters alone 0.53 ps. The cells' share is split

@@ -303,6 +303,13 @@ spacing benches, or of the new state runs, unless the row says otherwise.
      - Each gain run is released at the preset and steps in order of size,
        with 2 ns after each vctrl step, and every segment is checked for
        settling against its own tolerance.
+   * - The spacing bench ran 1 % away from 4.0 GHz (3.968 GHz predicted
+       against 3.922 GHz measured at 0.35 V, tt).
+     - A straight line through two tune points misses the curvature of the
+       tuning curve.
+     - Three runs in the chosen band at the window middle and 50 mV either
+       side are fitted with a parabola. The found point agrees with a 12 ns
+       run to 0.02 %.
    * - Phase spacing with fixed-seed mismatch reads 3.46 ps at tt, 4.83 ps at
        ss and 3.83 ps at ff, against 2.0 ps and a prediction of 2.2 to 2.5 ps.
      - With mismatch split by block at tt, the ring cells alone give 1.09 ps
