@@ -308,8 +308,8 @@ spacing benches, or of the new state runs, unless the row says otherwise.
      - A straight line through two tune points misses the curvature of the
        tuning curve.
      - Three runs in the chosen band at the window middle and 50 mV either
-       side are fitted with a parabola. The found point agrees with a 12 ns
-       run to 0.02 %.
+       side are fitted with a parabola. The frequency of the short runs agrees
+       with a 12 ns run to 0.02 %.
    * - Phase spacing with fixed-seed mismatch reads 3.46 ps at tt, 4.83 ps at
        ss and 3.83 ps at ff, against 2.0 ps and a prediction of 2.2 to 2.5 ps.
      - With mismatch split by block at tt, the ring cells alone give 1.09 ps
