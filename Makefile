@@ -18,7 +18,7 @@ setup:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 
-build: setup
+build: setup model
 
 # measurement tests
 test: setup
@@ -40,6 +40,14 @@ signoff: build
 
 plots: setup
 	$(PYTHON) -m sim.plots --osc build/signoff/pll/spec/osc/tt/command.log --loop build/signoff/pll/spec/loop/tt/loop/loop.txt
+
+# oscillator of the loop model
+.PHONY: model
+model: build/model/osc.osdi
+
+build/model/osc.osdi: model/osc.va
+	mkdir -p build/model
+	openvaf model/osc.va -o $@
 
 clean:
 	rm -rf build

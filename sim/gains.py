@@ -49,13 +49,14 @@ def segment_ends(segments=SEGMENTS):
     return list(np.cumsum([segment.length for segment in segments]))
 
 
-def segment_params(corner, band, segments=SEGMENTS):
-    """Band, vctrl and vbp-current sequence of one gain run."""
+def segment_params(corner, band, segments=SEGMENTS, centre=None, span=CTRL_STEP):
+    """Band, vctrl and vbp-current sequence of one gain run, about the preset or a given centre."""
     if not 1 <= len(segments) <= 6:
         raise deck.RunError(f"the gain deck holds 1 to 6 segments, not {len(segments)}")
     low, high = operating.window(corner)
-    centre = (low + high) / 2
-    places = {"centre": centre, "step": centre + CTRL_STEP, "low": low, "high": high}
+    centre = (low + high) / 2 if centre is None else centre
+    places = {"centre": centre, "step": centre + CTRL_STEP, "low": low, "high": high,
+              "above": centre + span, "below": centre - span}
     ends = segment_ends(segments)
     params = operating.band_params(band) | {"tgo": f"{RELEASE:.4e}"}
     for index in range(6):
@@ -69,8 +70,9 @@ def segment_params(corner, band, segments=SEGMENTS):
     return params
 
 
-def prepare(corner, band, tag, temperature=None, segments=SEGMENTS):
-    folder = deck.prepare(corner, deck.ROOT / "benches" / "gain.sp", tag, segment_params(corner, band, segments))
+def prepare(corner, band, tag, temperature=None, segments=SEGMENTS, centre=None, span=CTRL_STEP):
+    params = segment_params(corner, band, segments, centre, span)
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "gain.sp", tag, params)
     # A later .temp line overrides the header's, a later .options temp does not.
     temp = corner.temp if temperature is None else temperature
     (folder / "temperature.spice").write_text(f".temp {temp:g}\n")

@@ -111,15 +111,25 @@ def pair_offsets(ref_edges, fb_edges):
     return offsets
 
 
-def lock_state(offsets, hold=15, tolerance=5e-12):
-    """Locked when the last hold offsets stay within tolerance of their mean."""
+def offset_slope(offsets, hold=15):
+    """Least-squares slope of the last hold offsets, seconds a reference cycle."""
     offsets = _array(offsets, "offsets")
-    if offsets.size == 0 or hold < 1:
-        raise MeasureError("lock needs at least one offset and a hold of one or more")
+    if hold < 2 or offsets.size < hold:
+        raise MeasureError(f"a slope needs {max(hold, 2)} offsets, {offsets.size} given")
+    return float(np.polyfit(np.arange(hold), offsets[-hold:], 1)[0])
+
+
+def lock_state(offsets, hold=15, tolerance=5e-12, slope_limit=0.1e-12):
+    """(locked, static phase error, slope): the last hold offsets stay within tolerance of their
+    mean and their fitted slope is under slope_limit a cycle."""
+    offsets = _array(offsets, "offsets")
+    if offsets.size < hold or hold < 2:
+        raise MeasureError(f"lock needs {max(hold, 2)} offsets, {offsets.size} given")
     last = offsets[-hold:]
     centre = last.mean()
-    locked = offsets.size >= hold and bool(np.all(np.abs(last - centre) <= tolerance))
-    return locked, float(abs(centre))
+    slope = offset_slope(offsets, hold)
+    locked = bool(np.all(np.abs(last - centre) <= tolerance)) and abs(slope) < slope_limit
+    return locked, float(abs(centre)), slope
 
 
 # =============================================================================

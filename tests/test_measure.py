@@ -63,8 +63,9 @@ def test_pair_offsets_and_lock():
     measured = pair_offsets(ref, fb)
     np.testing.assert_allclose(measured, offsets, rtol=0, atol=1e-18)
     assert measured[0] == pytest.approx(40e-12, abs=1e-18)
-    locked, error = lock_state(measured)
+    locked, error, slope = lock_state(measured)
     assert locked
+    assert abs(slope) < 1e-15
     assert error == pytest.approx(7e-12, abs=3e-15)
 
 
@@ -82,16 +83,42 @@ def test_pair_offsets_skip_ref_outside_fb_record():
 def test_not_locked_while_settling():
     ref, fb, _ = settling_edges(count=20, tau=10.0)
     assert not lock_state(pair_offsets(ref, fb))[0]
-    assert not lock_state(np.full(14, 7e-12))[0]
 
 
-@pytest.mark.parametrize("position", [-15, -1])
+def test_lock_needs_a_full_window():
+    with pytest.raises(MeasureError):
+        lock_state(np.full(14, 7e-12))
+    with pytest.raises(MeasureError):
+        lock_state([7e-12] * 14 + [float("nan")])
+
+
+@pytest.mark.parametrize("position", [-9, -7])
 def test_lock_tolerance_on_worst_offset(position):
     offsets = np.full(20, 7e-12)
     offsets[position] += 6e-12 * 15 / 14
     assert not lock_state(offsets)[0]
     offsets[position] = 7e-12 + 4e-12 * 15 / 14
     assert lock_state(offsets)[0]
+    offsets[-16] = 50e-12
+    assert lock_state(offsets)[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drifting_offsets_read_unlocked(sign):
+    drifting = 7e-12 + sign * 0.3e-12 * np.arange(15)
+    assert np.all(np.abs(drifting - drifting.mean()) <= 5e-12)
+    locked, error, slope = lock_state(drifting)
+    assert not locked
+    assert slope == pytest.approx(sign * 0.3e-12, rel=1e-6)
+    assert error == pytest.approx(7e-12 + sign * 2.1e-12, rel=1e-6)
+
+    # the same values, interleaved, hold the same spread with no drift
+    order = np.ravel(np.column_stack([np.arange(8), 14 - np.arange(8)]))[:15]
+    settled = drifting[np.argsort(np.argsort(order))]
+    assert np.ptp(settled) == pytest.approx(np.ptp(drifting))
+    locked, _, slope = lock_state(settled)
+    assert abs(slope) < 0.1e-12
+    assert locked
 
 
 def test_slow_fb_slips():
