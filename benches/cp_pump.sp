@@ -4,24 +4,42 @@ Charge pump bench
 * =============================================================================
 .include header.spice
 .include cells.spice
+.include parents.spice
 
 .param level=1
 .param vout={level==0 ? 0.2 : (level==1 ? vdd/2 : vdd-0.2)}
 .param rsource=1k tr=15p w=37p
 
-* supply and tail bias
+* supply and bias block at the loop's point
+* The bias block is held at vctrl = vloop with hold low, and its vbn feeds the
+* pumps exactly as in the core, so the pumps run at the loop's own current.
+.param band0=1 band1=1 band2=0 sel0=1 sel1=0 vloop=0.35
 vsupply  vdd   0  {vdd}
-itail    vdd   vbn  dc 250u
-Ntail    vbn   vbn  0  0  nmos_lvt l=40n nfin=16   $ cell tail replica
+vloop    vls   0  {vloop}
+rloop    vls   vctrl_bias  10k
+vb0      b0s   0  {vdd*band0}
+vb1      b1s   0  {vdd*band1}
+vb2      b2s   0  {vdd*band2}
+vhold    hs    0  0
+vs0      s0s   0  {vdd*sel0}
+vs1      s1s   0  {vdd*sel1}
+rb0      b0s   band0  1k
+rb1      b1s   band1  1k
+rb2      b2s   band2  1k
+rhold    hs    hold   1k
+rs0      s0s   sel0   1k
+rs1      s1s   sel1   1k
+xbias    vctrl_bias vbp_bias vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 band0 band1 band2 hold vdd 0 bias
 
 * ============================================================================
 * Drivers
 * ============================================================================
 * Each pump input comes from its own inverter, and the inverters of a pair are
-* fed from complementary sources so that up and upb cross together, as the
-* PFD outputs do. The 0.5 fF on each line stands for the routing from the PFD and
-* sets edges near 15 ps. UP alone at 3 ns, DN alone at 5 ns, then three locked
-* cycles with UP and DN both high for 50 ps at half swing, the reset pulse.
+* fed from complementary sources so that up and upb cross together. The PFD's
+* own skewed edges are covered by the pump offset bench. The 0.5 fF on each
+* line stands for the routing from the PFD. UP alone at 3 ns, DN alone at 5 ns,
+* then three locked cycles with UP and DN both high for 50 ps at half swing,
+* the reset pulse.
 .subckt inverter in out vdd vss
 Nn  out in vss vss nmos_lvt l=20n nfin=1
 Np  out in vdd vdd pmos_lvt l=20n nfin=1
@@ -63,14 +81,14 @@ Cline4   dnb  0 {0.5f+cw}
 * The 4 kOhm resistor to a fixed source and 1 pF stand in for the vbp buffer.
 * The source follows the level, so pump 2 is measured over the same window.
 vpump    vdd_pump  0  {vdd}
-xpump    up upb dn dnb vbn vctrl vbp vdd_pump 0 cp
+xpump    up upb dn dnb vbn sel0 sel1 vctrl vbp vdd_pump 0 cp
 vsense1  vctrl  c1  0
 xloop    c1  0  loopcap
 vsense2  vbp  vbp_load  0
 Rbuffer  vbp_load  vbp_ref  {4k*res_scale}
 Cbuffer  vbp_load  0  {1p*cap_scale}
 vbp_src  vbp_ref  0  {vout}
-.ic v(c1)={vout} v(vctrl)={vout} v(vbp_load)={vout} v(vbp)={vout}
+.ic v(c1)={vout} v(vctrl)={vout} v(vbp_load)={vout} v(vbp)={vout} v(xbias.vmid)={vdd/2}
 
 .options method=trap
 .control
@@ -87,7 +105,7 @@ foreach level 0 1 2
   end
   alterparam level = $level
   reset
-  tran 1p 26n
+  tran 1p 26n 0 1p
 
   * sentinels, since a failed measure keeps an old value
   let vlevel = 1e30

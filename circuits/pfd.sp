@@ -10,7 +10,7 @@ Nrxn  rx   rst  vss  vss nmos_lvt l=20n nfin=2  $ clears rx on reset
 Nryp  ry   rx   vdd  vdd pmos_lvt l=20n nfin=2  $ restores ry on reset
 Nryn1 ry   ref  rym  vss nmos_lvt l=20n nfin=3  $ series pair sets the ref edge to up delay
 Nryn2 rym  rx   vss  vss nmos_lvt l=20n nfin=3  $ as Nryn1
-Nrqp  rq   ry   vdd  vdd pmos_lvt l=20n nfin=3  $ drives the reset gate, the window gate and the outputs
+Nrqp  rq   ry   vdd  vdd pmos_lvt l=20n nfin=3  $ drives the reset gate, the window gate and the upb driver
 Nrqn  rq   ry   vss  vss nmos_lvt l=20n nfin=2  $ as Nrqp
 
 * fb flip-flop, data tied high
@@ -40,14 +40,18 @@ Nd3p  rst  rd2  vdd  vdd pmos_lvt l=20n nfin=3  $ drives both flip-flops
 Nd3n  rst  rd2  vss  vss nmos_lvt l=20n nfin=3  $ as Nd3p
 
 * pump drivers
-Nupp  upb  rq   vdd  vdd pmos_lvt l=20n nfin=4  $ drives the pump switch gates
-Nupn  upb  rq   vss  vss nmos_lvt l=20n nfin=3  $ as Nupp
-Nutn  up   vdd  rq   vss nmos_lvt l=20n nfin=2  $ pass pair matches the upb inverter delay
-Nutp  up   vss  rq   vdd pmos_lvt l=20n nfin=2  $ as Nutn
-Ndnp  dnb  fq   vdd  vdd pmos_lvt l=20n nfin=4  $ as Nupp
-Ndnn  dnb  fq   vss  vss nmos_lvt l=20n nfin=3  $ as Nupp
-Ndtn  dn   vdd  fq   vss nmos_lvt l=20n nfin=2  $ as Nutn
-Ndtp  dn   vss  fq   vdd pmos_lvt l=20n nfin=2  $ as Nutn
+* Every output is one inverter from a flip-flop node, so up and dn come one
+* gate ahead of upb and dnb. The inverters are skewed so that each pump's
+* output switch closes before its dummy switch opens and opens after it
+* closes again, which keeps the steered drains still through the one-gate lag.
+Nupp  up   ry   vdd  vdd pmos_lvt l=20n nfin=8  $ fast rise closes the sink switch early
+Nupn  up   ry   vss  vss nmos_lvt l=20n nfin=1  $ slow fall opens it late
+Nubp  upb  rq   vdd  vdd pmos_lvt l=20n nfin=8  $ as Nupp, fast rise closes the sink dummy early
+Nubn  upb  rq   vss  vss nmos_lvt l=20n nfin=1  $ as Nupn
+Ndnp  dn   fy   vdd  vdd pmos_lvt l=20n nfin=1  $ slow rise opens the source dummy late
+Ndnn  dn   fy   vss  vss nmos_lvt l=20n nfin=8  $ fast fall closes it early
+Ndbp  dnb  fq   vdd  vdd pmos_lvt l=20n nfin=1  $ as Ndnp, slow rise opens the source switch late
+Ndbn  dnb  fq   vss  vss nmos_lvt l=20n nfin=8  $ as Ndnn, fast fall closes it early
 
 * lock window
 * idle falls a fixed time after the first output rises, and the window

@@ -14,7 +14,7 @@ Xcore vctrl vbp vbf vbn band0 band1 band2 hold go div
 * The oscillator slows as vctrl rises, so the PFD's UP (reference ahead) drives
 * the pumps' discharge inputs.
 Xpfd  ref fb hold up upb dn dnb win vdd vss pfd
-Xcp   dn dnb up upb vbn vctrl vbp vdd vss cp
+Xcp   dn dnb up upb vbn sel0 sel1 vctrl vbp vdd vss cp
 Xc1   vctrl vss loopcap
 
 * feedback counter

@@ -25,7 +25,7 @@ phorxclock behavioural loop, N = 16, 40 ps phase step
 Xpfd    ref fb hold up upb dn dnb win vdd vss  pfd
 * Frequency falls as vbp rises, so the detector's UP drives the pump input
 * that sinks current, and DN the one that sources it.
-Xcp     dn dnb up upb vbn vctrl vbp vdd vss  cp
+Xcp     dn dnb up upb vbn sel0 sel1 vctrl vbp vdd vss  cp
 Xcap    vctrl vss  loopcap
 
 * bias and oscillator
