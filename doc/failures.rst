@@ -321,3 +321,39 @@ spacing benches, or of the new state runs, unless the row says otherwise.
        the length and fins gave 1.93 ps at tt but 2.77 ps at ss and 3.22 ps
        at ff, and was not applied. Shorter gate capacitors with a larger cell
        lost 4 GHz from every band.
+
+7. Loop model
+=============
+
+The following table lists the failures met while the loop model was built.
+Figures come from scratch runs of the model deck at its tt defaults with flat
+22.7 uA pump tables, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The quadrature pair ran slow by 0.0054 % at a 1 ps step and 0.027 %
+       at 2 ps.
+     - Trapezoidal integration of a rotation lags by (w h)^2 / 12 a step.
+     - The rotation rate is pre-warped to (2 / h) tan(pi f h) for the run's
+       maximum step h.
+   * - XSPICE rejected gate delays under 1 ps.
+     - The code models hold a 1 ps floor on every delay.
+     - The flip-flops take 1 ps and the other delays are cut by as much, so
+       the detector's delay and reset pulse keep their fitted totals.
+   * - fb came one oscillator cycle early at the start (0.756 ns against
+       1.006 ns).
+     - Under uic, an x that starts above zero counts as a rising edge at time
+       zero in d_fdiv.
+     - The deck adds one to the start count in that case.
+   * - The reference-to-fb offsets of a locked run spread 1.30 ps.
+     - The slicer sees a zero crossing only at the next time point.
+     - The step bound halves toward each rising zero of x, down to 0.1 ps,
+       and the spread fell to 0.105 ps over 105 cycles.
+   * - A 1.1 us run wrote 157 MB of waveform.
+     - wrdata keeps every time point of the fine steps.
+     - The record is resampled on a 5 ps grid before it is written (30 MB).
