@@ -295,8 +295,12 @@ def main():
         deck.figure(f"phase_margin_n{ratio}_deg", response.margin)
         deck.figure(f"linear_bandwidth_n{ratio}_mhz", response.linear_bandwidth / 1e6)
         deck.figure(f"linear_phase_margin_n{ratio}_deg", response.linear_margin)
-        deck.figure(f"pump1_n{ratio}_ua", current1 * 1e6)
-        deck.figure(f"pump2_n{ratio}_ua", current2 * 1e6)
+        vbp = fit.vbp0 + fit.gbuf * (fit.vstart - fit.vc0)
+        for index, table, volts in ((1, fit.pump1, fit.vstart), (2, fit.pump2, vbp)):
+            # the PFD's dn makes the pumps source current, its up makes them sink it
+            source, sink = table.at(volts)
+            deck.figure(f"pump{index}_dn_n{ratio}_ua", source * 1e6)
+            deck.figure(f"pump{index}_up_n{ratio}_ua", sink * 1e6)
         deck.figure(f"kbp_n{ratio}_ghz_per_v", fit.kbp / 1e9)
         deck.figure(f"kvco_ctrl_n{ratio}_ghz_per_v", fit.kvco_ctrl() / 1e9)
 
