@@ -5,8 +5,9 @@
 
 * Each source and sink is I_unit x (7 + sel0 + sel1), so the current follows N.
 * A unit is a switch at the rail end, a stack of 40 nm devices and a wide top
-* device on one gate. The reference runs at the cell tail's current density,
-* so the pumps track the oscillator's bias in every band and corner.
+* device on one gate. The reference is a beta multiplier, so the unit current
+* goes as absolute temperature over the resistor spread, and pump 2's step
+* across Rz follows the oscillator's gain from vbp at every corner.
 
 * select inverters
 Nsel0p       sel0b         sel0     vdd           vdd pmos_lvt l=20n nfin=1   $ static select, size free
@@ -14,12 +15,31 @@ Nsel0n       sel0b         sel0     vss           vss nmos_lvt l=20n nfin=1   $ 
 Nsel1p       sel1b         sel1     vdd           vdd pmos_lvt l=20n nfin=1   $ as Nsel0p
 Nsel1n       sel1b         sel1     vss           vss nmos_lvt l=20n nfin=1   $ as Nsel0p
 
-* reference from the tail bias
-Nref         pbias         vbn      vss           vss nmos_lvt l=40n nfin=12  $ cell tail length on vbn, 45 uA at band 3
+* reference from a resistor
+* A copy of the tail density carried 0.70 times its tt current at ss and 1.47
+* times at ff, against the 1.15 and 0.91 that the vbp gain and Rz ask for.
+Nbm_p1a      ref_p1s       ref_pg   vdd           vdd pmos_lvt l=40n nfin=16  $ stack of two holds the mirror's drain error down
+Nbm_p1b      ref_ng        ref_pg   ref_p1s       vdd pmos_lvt l=40n nfin=16  $ as Nbm_p1a
+Nbm_p2a      ref_p2s       ref_pg   vdd           vdd pmos_lvt l=40n nfin=16  $ as Nbm_p1a
+Nbm_p2b      ref_pg        ref_pg   ref_p2s       vdd pmos_lvt l=40n nfin=16  $ as Nbm_p1a
+Nbm_n1       ref_ng        ref_ng   vss           vss nmos_lvt l=40n nfin=4   $ 11 uA a branch at tt, moderate inversion
+Nbm_n2       ref_pg        ref_ng   ref_src       vss nmos_lvt l=40n nfin=32  $ 8 times Nbm_n1, 88 mV across Rbm at tt
+Rbm          ref_src       vss      {8k*res_scale}                            $ spreads with Rz, so the step across Rz does not
+Nref         pbias         ref_ng   vss           vss nmos_lvt l=40n nfin=19  $ 4.75 times Nbm_n1, 52 uA at tt
+
+* reference start-up
+* The multiplier also rests with no current. Until the sense device carries
+* the branch current, the vbn stack holds ref_st low and Nkick lifts ref_ng.
+Nsu_p        ref_st        ref_pg   vdd           vdd pmos_lvt l=40n nfin=4   $ outruns the vbn stack at every corner
+Nsu_n1       ref_su1       vbn      vss           vss nmos_lvt l=40n nfin=1   $ stack of four, about 1 uA
+Nsu_n2       ref_su2       vbn      ref_su1       vss nmos_lvt l=40n nfin=1   $ as Nsu_n1
+Nsu_n3       ref_su3       vbn      ref_su2       vss nmos_lvt l=40n nfin=1   $ as Nsu_n1
+Nsu_n4       ref_st        vbn      ref_su3       vss nmos_lvt l=40n nfin=1   $ as Nsu_n1
+Nkick        ref_ng        ref_st   vdd           vdd pmos_lvt l=40n nfin=1   $ off with ref_st within 50 mV of vdd
 
 * pmos reference diode
 Npd_sw       pd_sw         vss      vdd           vdd pmos_lvt l=20n nfin=32  $ on switch, matches the unit switches
-Npd_b1       pd_s1         pbias    pd_sw         vdd pmos_lvt l=40n nfin=63  $ 15.75 units set the unit to 2.84 uA at tt
+Npd_b1       pd_s1         pbias    pd_sw         vdd pmos_lvt l=40n nfin=63  $ 15.75 units set the unit to 3.29 uA at tt
 Npd_b2       pd_s2         pbias    pd_s1         vdd pmos_lvt l=40n nfin=63  $ as Npd_b1
 Npd_b3       pd_s3         pbias    pd_s2         vdd pmos_lvt l=40n nfin=63  $ as Npd_b1
 Npd_b4       pd_s4         pbias    pd_s3         vdd pmos_lvt l=40n nfin=63  $ as Npd_b1
@@ -45,7 +65,7 @@ Nnd_t        nbias         nbias    nd_s8         vss nmos_lvt l=20n nfin=256 $ 
 
 * pump 1 into the loop capacitor
 Nup1a_sw     up1a_sw       vss      vdd           vdd pmos_lvt l=20n nfin=14  $ 7 units always on, switch kept for the ratio
-Nup1a_b1     up1a_s1       pbias    up1a_sw       vdd pmos_lvt l=40n nfin=28  $ 2.84 uA a unit, 16 fins of area
+Nup1a_b1     up1a_s1       pbias    up1a_sw       vdd pmos_lvt l=40n nfin=28  $ 3.29 uA a unit, 16 fins of area
 Nup1a_b2     up1a_s2       pbias    up1a_s1       vdd pmos_lvt l=40n nfin=28  $ four in series for area at low density
 Nup1a_b3     up1a_s3       pbias    up1a_s2       vdd pmos_lvt l=40n nfin=28  $ as Nup1a_b2
 Nup1a_b4     up1a_s4       pbias    up1a_s3       vdd pmos_lvt l=40n nfin=28  $ as Nup1a_b2
@@ -63,7 +83,7 @@ Nup1s1_b3    up1s1_s3      pbias    up1s1_s2      vdd pmos_lvt l=40n nfin=4   $ 
 Nup1s1_b4    up1s1_s4      pbias    up1s1_s3      vdd pmos_lvt l=40n nfin=4   $ as Nup1a_b2
 Nup1s1_t     up1_drain     pbias    up1s1_s4      vdd pmos_lvt l=20n nfin=16  $ as Nup1a_t
 Ndn1a_sw     dn1a_sw       vdd      vss           vss nmos_lvt l=20n nfin=14  $ as Nup1a_sw
-Ndn1a_b1     dn1a_s1       nbias    dn1a_sw       vss nmos_lvt l=40n nfin=28  $ 2.84 uA a unit, 32 fins of area
+Ndn1a_b1     dn1a_s1       nbias    dn1a_sw       vss nmos_lvt l=40n nfin=28  $ 3.29 uA a unit, 32 fins of area
 Ndn1a_b2     dn1a_s2       nbias    dn1a_s1       vss nmos_lvt l=40n nfin=28  $ eight in series, the nmos sets the mismatch
 Ndn1a_b3     dn1a_s3       nbias    dn1a_s2       vss nmos_lvt l=40n nfin=28  $ as Ndn1a_b2
 Ndn1a_b4     dn1a_s4       nbias    dn1a_s3       vss nmos_lvt l=40n nfin=28  $ as Ndn1a_b2
@@ -344,4 +364,13 @@ Cw137  follow_n   vss  {cw}
 Cw138  follow_p   vss  {cw}
 Cw139  vctrl      vss  {cw}
 Cw140  vbp        vss  {cw}
+Cw141  ref_p1s    vss  {cw}
+Cw142  ref_p2s    vss  {cw}
+Cw143  ref_pg     vss  {cw}
+Cw144  ref_ng     vss  {cw}
+Cw145  ref_src    vss  {cw}
+Cw146  ref_st     vss  {cw}
+Cw147  ref_su1    vss  {cw}
+Cw148  ref_su2    vss  {cw}
+Cw149  ref_su3    vss  {cw}
 .ends cp

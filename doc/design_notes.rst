@@ -526,7 +526,96 @@ copies (``doc/failures.rst``, section 6), and the best gave 1.93 ps at tt
 but 2.77 ps at ss and 3.22 ps at ff. The next attempt needs more area in the
 pair and loads together with a converter behind a buffer, checked at ss.
 
-8. Bench CPU time
+8. Loop model and sizing
+========================
+
+The loop model is an ngspice deck in ``model/``, one file a block. A
+Verilog-A quadrature pair (compiled by OpenVAF) runs at f = f0 + kc1 (vctrl -
+vc0) + kc2 (vctrl - vc0)^2 + kbp (vbp - vbp0 - gbuf (vctrl - vc0)), that is
+the static tuning curve plus the gain from vbp alone on vbp's departure from
+its settled level. XSPICE flip-flops form the PFD and d_fdiv the divider, with
+their delays in picoseconds. The pumps are tables of current against output
+voltage, and vbp is the replica level through rz with cbp to ground.
+
+Bench model fits the deck at its corner from transistor runs of the same
+netlists. One short run a band at the window middle picks the band that the
+counting search lands on at N = 14, 16 and 18. One gain run in each of those
+bands, released near the loop's point, gives the tuning curve from three vctrl
+levels 40 mV apart, kbp and rz from 2 uA into vbp with vctrl held, and cbp
+from the time constant of that step. Bench ``pump_table.sp`` gives both pumps'
+tables at the loop's own bias and ratio, and bench ``timing.sp`` gives the
+PFD's delay and reset pulse, the divider's delay and C1. The model is then
+closed on a 40 ps reference step at each N, beside a run without the step whose
+drift is taken off, and the closed-loop transfer is read from the output phase
+at every reference edge. The open loop follows as H / (1 - H), so the phase
+margin includes the PFD's sampling. The linear loop from the same fitted
+values, with a half-period sampling delay, is printed beside it. A model run
+of 1.06 us takes 15 to 23 CPU seconds.
+
+The first model runs (hand runs of bench model before the reference below)
+gave 8.8 to 9.2 MHz at tt and 5.8 to 6.4 MHz at ss, because the pumps copied
+the tail's current density. At N = 16 they carried 15.7 uA at ss, 22.6 uA at
+tt and 33.9 uA at ff (``pump_table.sp``), while kbp x Rz fell at ss and rose
+at ff, so the proportional crossover I2 Rz abs(kbp) / (2 pi N) spread 2.6
+times against a window of 1.75. Three references were tried, each scored by
+that crossover over the nine cases of corner and N from DC runs of the bias
+block and pumps (hand runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - spread of the crossover
+     - result
+   * - copy of the whole tail with its band units
+     - 2.63
+     - the lock band rises where the tail density falls, no gain
+   * - beta multiplier on 8 kOhm x res_scale (current as T / R)
+     - 1.16
+     - applied, see below
+   * - Rz as a pass pair biased at the tail density, pumps unchanged
+     - 1.19
+     - not applied, mismatch of the pass pair not yet run
+
+The beta multiplier makes I2 Rz grow as absolute temperature, which follows
+the oscillator's gain from vbp closely enough. C1 stays at 30 pF and the zero
+lies near a fifth of the crossover. The following table gives the result
+(bench model, schematic, runs of this revision before CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth at N = 14 / 16 / 18
+     - phase margin
+     - pump current at N = 16
+   * - tt
+     - 9.99 / 10.29 / 10.67 MHz
+     - 71.7 to 75.2 deg
+     - 26.3 uA
+   * - ss
+     - 9.31 / 9.60 / 9.28 MHz
+     - 73.7 to 74.8 deg
+     - 28.4 uA
+   * - ff
+     - 10.67 / 10.95 / 11.12 MHz
+     - 70.6 to 72.7 deg
+     - 24.6 uA
+
+The linear loop agrees with the model's response within 0.5 MHz and 2
+degrees. The price of the reference is the pumps' compliance at ss: with 1.55
+times the old current there, the unit stacks compress and UP over DN spans
+0.84 to 1.23 over the window (7 % at the N = 18 lock point), against 0.93 to
+1.05 before. The static phase error with mismatch was run on the old
+reference only: 4.42 ps at tt, 5.80 ps at ss and 3.59 ps at ff, worst of
+seeds 1 to 8 (hand runs of bench ``pump_offset.sp``). Both stay listed until
+the mismatch run is repeated.
+
+The loop bench at tt with the old reference locked under the slope test
+(0.006 ps a cycle), with 3.8 ps of static phase error, -44.4 dBc and 9.00 mW
+(hand run of bench loop, schematic).
+
+9. Bench CPU time
 =================
 
 The following table gives the CPU minutes of each bench at each corner from

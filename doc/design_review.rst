@@ -201,8 +201,10 @@ status.
      - serious
      - Size the pump reference from the tail's own current density and bias
        the pump bench from the bias block at the loop's operating point.
-     - loop bench prints the UP and DN currents at its own bias (planned,
-       with the loop resized on the model).
+     - model bench prints the UP and DN currents of both pumps at each
+       ratio's own bias (in place). The pumps now carry 23 to 30 uA at tt
+       from a resistor-set reference, scaled with N (bench model,
+       schematic). The loop bench's own print comes with its rebuild.
    * - DR-15
      - The proportional path moves vbp alone, where the gain is -6.3 GHz/V
        and compresses to -2.8 GHz/V over a 20 uA kick, but the loop was sized
@@ -222,13 +224,19 @@ status.
      - Size from the measured gains with the zero at a fourth to a fifth of
        the crossover, pump current scaled with N, a zero that tracks the
        oscillator.
-     - rows bandwidth_low, bandwidth_high, phase_margin (planned, model).
+     - rows bandwidth_low, bandwidth_high, phase_margin (in place, bench
+       model). Pump current scales as 7 + sel0 + sel1 units and a beta
+       multiplier makes I2 Rz follow the gain from vbp; the design notes
+       (section 8) give the figures and the attempts.
    * - DR-17
      - The lock test passes a loop that still drifts 0.7 ps a cycle.
      - serious
      - Lock also needs the fitted slope of the last 15 offsets under 0.1 ps a
        cycle.
-     - row lock_settled (planned, listed as pending).
+     - row lock_settled and a measurement test in which a drifting
+       sequence reads unlocked (in place). The loop bench at tt reads
+       0.006 ps a cycle (hand run, schematic); ff waits for the rebuilt
+       loop bench.
    * - DR-18
      - Converter spread, ring-to-ring error and cell mismatch predict 2.3 to
        2.5 ps of spacing error at ss.
@@ -296,8 +304,11 @@ status.
      - serious
      - One gate path for each of up, dn, upb and dnb, and pump 1 sources sized
        for under 6 ps worst of 8 seeds.
-     - row static_phase_error with mismatch, pump bench at the loop's bias
-       (planned, listed as pfd_pump_edges, pump_mismatch, mismatch_loop).
+     - pump bench ``pump_offset.sp`` at the loop's bias: worst of 8 seeds
+       4.42 ps at tt, 5.80 ps at ss, 3.59 ps at ff with one inverter on each
+       pump input (hand runs, schematic, before the resistor-set
+       reference). The locked run with mismatch stays listed as
+       mismatch_loop.
    * - DR-27
      - The oscillator rows came after the loop that depends on them, so a
        spacing or noise fix would repeat the loop sizing.

@@ -357,3 +357,43 @@ Figures come from scratch runs of the model deck at its tt defaults with flat
    * - A 1.1 us run wrote 157 MB of waveform.
      - wrdata keeps every time point of the fine steps.
      - The record is resampled on a 5 ps grid before it is written (30 MB).
+
+8. Pumps and loop sizing
+========================
+
+The following table lists the failures met while the pumps were resized and
+the loop was sized on the model. Figures come from hand runs on the
+schematic of the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With one plain inverter on each pump input, pump 1 took +0.16 fC a
+       cycle at zero offset (about 12 ps at tt, ``pump_offset.sp``).
+     - up and dn came a gate ahead of upb and dnb, so each dummy opened
+       before its output switch closed and dumped its drain charge.
+     - Skewed inverters break after make at both edges, and 100 fF holds the
+       dummy node; +0.03 fC remains.
+   * - Seed 5 gave -11.0 ps of static phase error at tt.
+     - The 1-fin devices of the dummy follower held the dummy node off
+       vctrl.
+     - Follower devices stacked four deep at four times the fins; the worst
+       of 8 seeds fell to 4.42 ps.
+   * - The pump table's DC sweeps failed at ff and -40 C.
+     - The replica's gate-capacitor nodes and the stacks of switched-off
+       units are held only by leakage, and the matrix went singular.
+     - The bench sets rshunt to 1 GOhm and raises the iteration limits.
+   * - The model gave 5.8 to 6.4 MHz at ss against 8.8 to 9.2 MHz at tt.
+     - The pumps copied the tail's current density (15.7 uA at ss, 33.9 uA at
+       ff at N = 16), while kbp x Rz also fell at ss.
+     - A beta multiplier sets the pump reference (section 8 of the design
+       notes); a copy of the whole tail with its band units gave no gain.
+   * - The model's step response at ss, N = 18, ended at 1.031 of the step.
+     - The pumps' UP over DN imbalance at that point (7 %) moves the static
+       phase while the run settles from its start.
+     - A run without the step is made beside each step run and its drift is
+       taken off.

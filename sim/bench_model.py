@@ -169,7 +169,7 @@ def read_c1(data):
 # Model runs
 # =============================================================================
 
-def prepare_model(corner, fit, tag):
+def prepare_model(corner, fit, tag, step=STEP):
     folder = corner.folder / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -177,7 +177,7 @@ def prepare_model(corner, fit, tag):
     if not OSDI.exists():
         raise deck.RunError(f"{OSDI} is missing: build it with make model")
     shutil.copy(OSDI, folder / "osc.osdi")
-    run = {"step": f"{STEP:.4e}", "tstep": f"{T_STEP:.4e}", "tstop": f"{T_STEP + AFTER_STEP:.4e}",
+    run = {"step": f"{step:.4e}", "tstep": f"{T_STEP:.4e}", "tstop": f"{T_STEP + AFTER_STEP:.4e}",
            "tmax": f"{T_MAX:.3e}"}
     (folder / "params.spice").write_text(fit.params_text() + deck.param_text(run))
     (folder / "tables.spice").write_text(loopmodel.tables_text(fit.pump1, fit.pump2))
@@ -187,16 +187,27 @@ def prepare_model(corner, fit, tag):
     return folder
 
 
-def step_samples(data, fit, step=STEP, t_step=T_STEP):
-    """Output shift over the step, in steps, at every reference edge from the step on."""
+def output_shift(data, fit, t_step=T_STEP):
+    """The output's shift in time against N f_ref, positive when it falls behind, zero before the step."""
     nominal = fit.ratio * loopmodel.F_REF
     phase = np.unwrap(np.arctan2(data["y"], data["x"]))
     excess = phase - 2 * np.pi * nominal * data.time
     before = (data.time > t_step - 20e-9) & (data.time < t_step)
     if before.sum() < 100:
         raise measure.MeasureError("the model run holds too little before the step")
-    # the output's shift in time, positive when it falls behind
-    shift = -(excess - np.mean(excess[before])) / (2 * np.pi * nominal)
+    return -(excess - np.mean(excess[before])) / (2 * np.pi * nominal)
+
+
+def step_samples(data, fit, still=None, step=STEP, t_step=T_STEP):
+    """Output shift over the step, in steps, at every reference edge from the step on.
+
+    With a run without the step (still), its shift is taken off, so that a slow
+    drift of the start, such as a pump offset settling, does not enter."""
+    shift = output_shift(data, fit, t_step)
+    if still is not None:
+        if still.time.size != data.time.size or np.any(still.time != data.time):
+            raise measure.MeasureError("the runs with and without the step have different time points")
+        shift = shift - output_shift(still, fit, t_step)
     ref = measure.crossings(data.time, data["ref"], 0.5, "rise")
     ref = ref[ref > t_step]
     if ref.size < 50:
@@ -216,9 +227,10 @@ class Response:
     simulated: float
 
 
-def model_response(corner, fit, folder, cpu):
+def model_response(corner, fit, folder, still_folder, cpu):
     data = waves.read_wrdata(folder / "model.txt")
-    freqs, closed = loopmodel.response_from_step(step_samples(data, fit))
+    still = waves.read_wrdata(still_folder / "model.txt")
+    freqs, closed = loopmodel.response_from_step(step_samples(data, fit, still))
     margin, crossover = loopmodel.phase_margin(freqs, loopmodel.open_from_closed(closed))
     open_gain = loopmodel.open_loop(freqs, fit)
     linear_margin, linear_crossover = loopmodel.phase_margin(freqs, open_gain)
@@ -274,8 +286,9 @@ def main():
 
     # the model closed on a reference phase step at each ratio
     model_folders = {ratio: prepare_model(corner, fit, f"model_n{ratio}") for ratio, fit in fits.items()}
-    logs = deck.run_all(list(model_folders.values()), workers=3)
-    responses = {ratio: model_response(corner, fits[ratio], folder, logs[folder][1])
+    still_folders = {ratio: prepare_model(corner, fit, f"still_n{ratio}", step=0.0) for ratio, fit in fits.items()}
+    logs = deck.run_all(list(model_folders.values()) + list(still_folders.values()), workers=3)
+    responses = {ratio: model_response(corner, fits[ratio], folder, still_folders[ratio], logs[folder][1])
                  for ratio, folder in model_folders.items()}
 
     for ratio, fit in fits.items():

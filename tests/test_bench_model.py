@@ -137,3 +137,27 @@ def test_step_samples_need_reference_edges():
     data._columns["ref"] = np.zeros_like(data.time)
     with pytest.raises(MeasureError):
         bench_model.step_samples(data, Fit)
+
+
+def test_still_run_takes_off_a_drift():
+    tau = 20e-9
+
+    def response(t):
+        return np.where(t > 60e-9, 40e-12 * (1 - np.exp(-(t - 60e-9) / tau)), 0.0)
+
+    def drift(t):
+        return 3e-12 * t / 300e-9
+
+    moved = bench_model.step_samples(model_waves(lambda t: response(t) + drift(t)), Fit,
+                                     still=model_waves(drift))
+    clean = bench_model.step_samples(model_waves(response), Fit)
+    np.testing.assert_allclose(moved, clean, atol=2e-3)
+    assert abs(bench_model.step_samples(model_waves(lambda t: response(t) + drift(t)), Fit)[-1] - 1) > 0.05
+
+
+def test_still_run_must_share_the_time_points():
+    data = model_waves(lambda t: np.zeros_like(t))
+    shorter = Waves(["time", "x", "y", "ref"], np.column_stack([data.time[:-5], data["x"][:-5], data["y"][:-5],
+                                                                 data["ref"][:-5]]))
+    with pytest.raises(MeasureError):
+        bench_model.step_samples(data, Fit, still=shorter)

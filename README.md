@@ -46,20 +46,22 @@ built stand in `signoff/pending` with their reason.
 | phase_spacing | at most 2.0 ps | 3.46 ps at tt, 4.83 ps at ss, 3.83 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
 | lock_tt | locked | 1 | loop bench, tt, schematic | met |
 | lock_all | locked at every corner | 1 at tt and ss; ff stops in start-up at the loop bench's 3 ps step | loop bench, tt ss ff, schematic | pending |
-| lock_settled | at most 0.1 ps a cycle | slope not fitted yet | | pending |
-| static_phase_error | at most 20 ps | 32.1 ps at tt, 2.8 ps at ss | loop bench, tt ss, schematic | pending (missed at tt) |
+| lock_settled | at most 0.1 ps a cycle | 0.006 ps at tt (pumps at the tail density, before the resistor-set reference) | loop bench, tt, schematic, hand run | pending (ff) |
+| static_phase_error | at most 20 ps | 3.8 ps at tt (same hand run) | loop bench, tt, schematic | pending (ff, mismatch) |
 | ref_spur | at most -32 dBc | -40.1 dBc at tt, -62.6 dBc at ss | loop bench, tt ss, schematic | pending (ff) |
 | power | at most 20 mW at tt | 8.93 mW | loop bench, tt, schematic | met |
 | model_agreement, model_agreement_relative | at most 20 % | no model or step bench yet | | pending |
-| bandwidth, phase margin, lock time, jitter | see `signoff/pll.limits.toml` | no model yet | | pending |
+| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.28 MHz (ss, N = 18) to 11.12 MHz (ff, N = 18) | model bench, tt ss ff, model fitted to the schematic | met |
+| phase_margin | at least 55 deg | 70.6 deg (ff, N = 16) | model bench, tt ss ff, model fitted to the schematic | met |
+| lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
 
-Note that the loop meets the bench's old lock test (the last 15
-reference-to-feedback offsets lie within 5 ps of their mean, with no cycle
-slip) but has not reached a static phase by the end of its 40 cycles: at tt
-the offset still falls by 0.4 to 0.5 ps a cycle. The loop is the first loop,
-unchanged apart from the release block, and is rebuilt later. The design notes (sections
-5 and 7) give the whole record.
+A run counts as locked only when the last 15 reference-to-feedback offsets
+lie within 5 ps of their mean and their fitted slope is under 0.1 ps a cycle.
+The bandwidth and phase margin come from the loop model, fitted at each corner
+to transistor runs of the blocks and closed on a 40 ps reference step at
+N = 14, 16 and 18. The design notes (sections 5, 7 and 8) give the whole
+record.
 
 Other figures of the same runs follow.
 
@@ -110,7 +112,7 @@ which `make setup` installs.
 |-------------|------------------------------------------------------------------|
 | `circuits/` | one hand-written SPICE subcircuit a block                        |
 | `benches/`  | plain ngspice decks of the benches                               |
-| `model/`    | behavioural blocks of the first loop (start of the loop model)  |
+| `model/`    | loop model (Verilog-A oscillator, XSPICE detector and divider, pump tables) and the first loop's stand-ins in `model/bhv` |
 | `sim/`      | Python bench runners and measurement code                        |
 | `tests/`    | pytest tests of the measurement code, with inputs in `tests/cases/` |
 | `signoff/`  | sign-off configuration, locked limits and the pending list      |
