@@ -25,13 +25,18 @@ module osc(vctrl, vbp, x, y);
     parameter real hstep    =  0            from [0:inf);
     parameter real settle   =  0.1          from (0:1];
     parameter real cnode    =  1.0e-12      from (0:inf);
+    // start: until tfree the vbp term is left out, while a transistor bias
+    // that drives vbp comes up with the supply
+    parameter real tfree    =  0            from [0:inf);
 
     real dvc, f, h, w, a2, pull, hbound;
 
     analog begin
         // frequency
         dvc = V(vctrl) - vc0;
-        f   = f0 + kc1*dvc + kc2*dvc*dvc + kbp*(V(vbp) - vbp0 - gbuf*dvc);
+        f   = f0 + kc1*dvc + kc2*dvc*dvc;
+        if ($abstime >= tfree)
+            f = f + kbp*(V(vbp) - vbp0 - gbuf*dvc);
         f   = max(f, fmin);
 
         // rotation rate

@@ -5,7 +5,7 @@ import dataclasses
 
 import numpy as np
 
-from sim import deck, measure, operating, waves
+from sim import deck, gains, measure, operating, waves
 
 F_REF = 250e6
 RATIO = 16
@@ -65,7 +65,9 @@ def start_point(corner, point):
 def main():
     corner = deck.corner_from_env()
     started = deck.cpu_seconds()
-    point, cpu = operating.find(corner, target=F_REF * RATIO)
+    low, high = operating.window(corner)
+    centres, _ = gains.band_sweep(corner, (low + high) / 2)
+    point, cpu = operating.find(corner, F_REF * RATIO, centres)
     vstart, timing, cpu_timing = start_point(corner, point)
 
     # closed loop from the phase step

@@ -83,7 +83,8 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     (folder / "params.spice").write_text(param_text(params or {}))
 
     # the window-centre divider of the transistor bias settles in 100 ns, so it starts settled
-    initial = "" if "bias" in behavioural() else f".ic v({core}.xbias.vmid)={{vdd/2}}\n"
+    vmid = f"{core}.xbias.vmid" if core else "xbias.vmid"
+    initial = "" if "bias" in behavioural() else f".ic v({vmid})={{vdd/2}}\n"
     (folder / "initial.spice").write_text(initial)
     text = Path(deck).read_text()
     (folder / "deck.sp").write_text(text)

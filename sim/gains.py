@@ -156,6 +156,70 @@ def compression_pct(small_gain, kick_gain):
 
 
 # =============================================================================
+# Band sweep: every band in turn in one run
+# =============================================================================
+
+# Band 0 holds through the start-up and the release; each later band holds long
+# enough for its last two periods to agree within the tolerance, in %, a tenth
+# of the smallest band step (5 % at ss), ample for picking the nearest band.
+# Read this way the bands lie within 0.4 % of their own settled runs (hand runs
+# at tt, ss and ff); the step from band 3 to 4, which flips all three lines,
+# settles slowest.
+SWEEP_FIRST = 3.5e-9
+SWEEP_HOLD = 1.5e-9
+SWEEP_EDGE = 20e-12
+SWEEP_TOLERANCE = 0.5
+
+
+def sweep_ends(bands=8):
+    return [SWEEP_FIRST + index * SWEEP_HOLD for index in range(bands)]
+
+
+def bands_text(corner, bands=8):
+    """The three band lines of the sweep as pwl sources, stepping through the codes 0 to bands - 1."""
+    ends = sweep_ends(bands)
+    lines = []
+    for bit in range(3):
+        points = [(0.0, 0)]
+        for band in range(1, bands):
+            level, before = (band >> bit) & 1, ((band - 1) >> bit) & 1
+            if level != before:
+                points += [(ends[band - 1], before), (ends[band - 1] + SWEEP_EDGE, level)]
+        text = " ".join(f"{time:.4e} {{vdd*{level}}}" for time, level in points)
+        lines.append(f"vb{bit}   b{bit}s  0 pwl({text})\n")
+    return "".join(lines)
+
+
+def prepare_sweep(corner, vctrl, tag, bands=8):
+    params = {"vtune": f"{vctrl:.5f}", "tstop": f"{sweep_ends(bands)[-1]:.4e}"}
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "band_sweep.sp", tag, params)
+    (folder / "bands.spice").write_text(bands_text(corner, bands))
+    return folder
+
+
+def read_sweep(corner, data, bands=8):
+    """[(frequency, settle %)] of each band at the end of its hold."""
+    edges = [measure.crossings(data.time, data[f"ph{phase}"], corner.vdd / 2, "rise") for phase in range(24)]
+    found = []
+    for end in sweep_ends(bands):
+        first, second, start = settled_frequency(edges, end)
+        if start < end - SWEEP_HOLD:
+            raise measure.MeasureError(f"the band held until {end * 1e9:.2f} ns gave too few periods")
+        found.append(((first + second) / 2, 100 * abs(second - first) / second))
+    return found
+
+
+def band_sweep(corner, vctrl, tag="sweep", bands=8):
+    """Frequencies of every band at vctrl from one run, and its CPU seconds; a band still moving fails."""
+    folder = prepare_sweep(corner, vctrl, tag, bands)
+    _, cpu = deck.ngspice(folder)
+    found = read_sweep(corner, waves.read_wrdata(folder / "band_sweep.txt"), bands)
+    if late := [band for band, (_, settle) in enumerate(found) if settle > SWEEP_TOLERANCE]:
+        raise deck.RunError(f"band {', '.join(map(str, late))} still moving at the end of its hold in {folder}")
+    return [freq for freq, _ in found], cpu
+
+
+# =============================================================================
 # Band search landing and drift
 # =============================================================================
 

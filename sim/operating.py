@@ -53,22 +53,24 @@ def tune(corner, points, tag="tune", workers=2, stop=STOP, settle=SETTLE):
     return found, sum(cpu for _, cpu in logs.values())
 
 
-def find(corner, target):
-    """The band whose middle of the window lies nearest the target, and the vctrl that gives it."""
+def find(corner, target, centres):
+    """The band whose frequency at the middle of the window (centres, one a band) lies nearest the target,
+    and the vctrl that gives it."""
     low, high = window(corner)
     middle = (low + high) / 2
-    centres, cpu = tune(corner, [(band, middle) for band in BANDS], "centre")
-    band = min(BANDS, key=lambda one: abs(centres[one][0] - target))
+    if len(centres) != len(BANDS):
+        raise deck.RunError(f"{len(centres)} band frequencies given, {len(BANDS)} are needed")
+    band = min(BANDS, key=lambda one: abs(centres[one] - target))
     span = 0.05
-    pair, more = tune(corner, [(band, middle - span), (band, middle + span)], "slope")
+    pair, cpu = tune(corner, [(band, middle - span), (band, middle + span)], "slope")
     (f_low, vbp_low), (f_high, vbp_high) = pair
     kvco_ctrl = measure.kvco([f_low, f_high], [middle - span, middle + span])
     kvco_vbp = measure.kvco([f_low, f_high], [vbp_low, vbp_high])
-    vctrl = middle + (target - centres[band][0]) / kvco_ctrl
+    vctrl = middle + (target - centres[band]) / kvco_ctrl
     if not low <= vctrl <= high:
         raise deck.RunError(f"band {band} reaches {target / 1e9:g} GHz only at vctrl {vctrl:.3f} V, outside the window")
     vbp = vbp_low + (vctrl - middle + span) / (2 * span) * (vbp_high - vbp_low)
-    return Point(band, vctrl, target, vbp, kvco_ctrl, kvco_vbp), cpu + more
+    return Point(band, vctrl, target, vbp, kvco_ctrl, kvco_vbp), cpu
 
 
 def loop_params(corner, point, ref_delay, stop, hold_end):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sim import bench_model, loopmodel
+from sim import bench_model, blocks, loopmodel
 from sim.measure import MeasureError
 from sim.waves import Waves
 
@@ -40,14 +40,14 @@ def test_vbp_time_constant(step):
     tau = 0.25e-9
     vbp = 0.35 + step * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / tau))
     vbp += 2e-3 * np.sin(2 * np.pi * 4e9 * time)
-    found = bench_model.vbp_time_constant(waves(time, vbp=vbp), 2e-9, 5e-9)
+    found = blocks.vbp_time_constant(waves(time, vbp=vbp), 2e-9, 5e-9)
     assert found == pytest.approx(tau, rel=0.05)
 
 
 def test_vbp_time_constant_needs_a_step():
     time = np.arange(0, 5e-9, 1e-12)
     with pytest.raises(MeasureError):
-        bench_model.vbp_time_constant(waves(time, vbp=np.full(time.size, 0.35)), 2e-9, 5e-9)
+        blocks.vbp_time_constant(waves(time, vbp=np.full(time.size, 0.35)), 2e-9, 5e-9)
 
 
 # =============================================================================
@@ -77,27 +77,27 @@ def timing_waves(tpfd=14e-12, treset=48e-12, tdiv=37e-12, lead=200e-12):
 
 
 def test_timing_readings():
-    tpfd, treset, tedge, tdiv = bench_model.read_timing(Corner, timing_waves(), 250e-12)
+    tpfd, treset, tedge, tdiv = blocks.read_timing(Corner, timing_waves(), 250e-12)
     assert tpfd == pytest.approx(14e-12, abs=0.5e-12)
     assert treset == pytest.approx(48e-12, abs=0.5e-12)
     assert tedge == pytest.approx(6e-12, abs=0.5e-12)
     assert tdiv == pytest.approx(37e-12, abs=0.5e-12)
-    assert bench_model.read_c1(timing_waves()) == pytest.approx(30e-12, rel=1e-6)
+    assert blocks.read_c1(timing_waves()) == pytest.approx(30e-12, rel=1e-6)
 
 
 def test_timing_needs_pulses():
     data = timing_waves()
     data._columns["up"] = np.zeros_like(data.time)
     with pytest.raises(MeasureError):
-        bench_model.read_timing(Corner, data, 250e-12)
+        blocks.read_timing(Corner, data, 250e-12)
 
 
 def test_delay_must_lie_within_its_limit():
-    assert bench_model.last_before(np.array([1.0, 2.0]), [2.5, 1.2], "clock", 0.6) == pytest.approx(0.35)
+    assert blocks.last_before(np.array([1.0, 2.0]), [2.5, 1.2], "clock", 0.6) == pytest.approx(0.35)
     with pytest.raises(MeasureError):
-        bench_model.last_before(np.array([1.0, 2.0]), [2.9], "clock", 0.6)
+        blocks.last_before(np.array([1.0, 2.0]), [2.9], "clock", 0.6)
     with pytest.raises(MeasureError):
-        bench_model.last_before(np.array([1.0]), [0.5], "clock", 0.6)
+        blocks.last_before(np.array([1.0]), [0.5], "clock", 0.6)
 
 
 # =============================================================================

@@ -182,3 +182,37 @@ def test_read_segments_and_settling():
     assert gains.unsettled(found, loose, volts=0.1) == []
     with pytest.raises(MeasureError):
         gains.unsettled(found, segments[:1])
+
+
+# =============================================================================
+# Band sweep
+# =============================================================================
+
+def test_bands_text_steps_each_bit_at_its_code():
+    ends = gains.sweep_ends()
+    lines = gains.bands_text(None).splitlines()
+    assert len(lines) == 3
+    # bit 2 rises once, at the end of band 3, and bit 0 changes at every end
+    assert f"{ends[3]:.4e} {{vdd*0}} {ends[3] + gains.SWEEP_EDGE:.4e} {{vdd*1}}" in lines[2]
+    assert lines[2].count("vdd*1") == 1
+    assert lines[0].count("{vdd*") == 1 + 2 * 7
+    assert lines[1].startswith("vb1")
+
+
+def test_read_sweep_known_answer():
+    corner = types.SimpleNamespace(vdd=0.7)
+    freqs = [3.2e9 * 1.07 ** band for band in range(8)]
+    ends = gains.sweep_ends()
+    lengths = [ends[0]] + [gains.SWEEP_HOLD] * 7
+    found = gains.read_sweep(corner, square_waves([(length, f, 0.35) for length, f in zip(lengths, freqs)]))
+    assert [f for f, _ in found] == pytest.approx(freqs, rel=2e-3)
+    assert max(settle for _, settle in found) < gains.SWEEP_TOLERANCE
+    # the bands read in their own order: a reversed sweep reads reversed
+    back = gains.read_sweep(corner, square_waves([(length, f, 0.35) for length, f in zip(lengths, freqs[::-1])]))
+    assert [f for f, _ in back] == pytest.approx(freqs[::-1], rel=2e-3)
+
+
+def test_read_sweep_short_run_fails():
+    corner = types.SimpleNamespace(vdd=0.7)
+    with pytest.raises(MeasureError):
+        gains.read_sweep(corner, square_waves([(8e-9, 4e9, 0.35)]))
