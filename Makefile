@@ -7,7 +7,7 @@ CONFIG   := signoff/pll.toml
 CORNER   ?= tt
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios
 
 all: build
 
@@ -39,7 +39,8 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 plots: setup
-	$(PYTHON) -m sim.plots --osc build/signoff/pll/spec/osc/tt/command.log --loop build/signoff/pll/spec/loop/tt/loop/loop.txt
+	$(PYTHON) -m sim.plots --osc build/signoff/pll/spec/osc/tt/command.log --loop build/signoff/pll/spec/loop/tt \
+	  --step build/signoff/pll/spec/step/tt/command.log
 
 # oscillator of the loop model
 .PHONY: model
@@ -55,3 +56,15 @@ clean:
 # first closed loop, block by block (about an hour at one corner)
 steps: setup
 	$(PYTHON) -m sim.steps $(CORNER)
+
+# worst of seeds 1 to 8 for the PFD and pumps at the loop's bias, named in sim/bench_loop.py
+seeds: build
+	for corner in tt ss ff; do \
+	  PHORX_SEED_SEARCH=1 $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --out build/seeds/$$corner; \
+	done
+
+# the loop at 3.5 and 4.5 GHz, results recorded in the design notes
+ratios: build
+	for ratio in 14 18; do \
+	  PHORX_RATIO=$$ratio $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/ratios/n$$ratio; \
+	done

@@ -1,13 +1,16 @@
-* phorxclock loop bench: transistor loop from a phase step
+* phorxclock loop bench: the whole transistor loop from a start phase
 * =============================================================================
-* loop.sp  Whole transistor loop, 40 reference cycles
+* loop.sp  Whole transistor loop, reference placed against the first fb edge
 * =============================================================================
+* The mismatch draws are made when the netlist is read, and the first seed
+* option wins, so the seed comes ahead of the header and its own seed line.
+.include seed.spice
 .include header.spice
 .include cells.spice
 .include parents.spice
 
 * run settings, overridden by params.spice
-.param fref=250e6 tref=20n thold=19n tstop=180n tstep=3p vstart=0.35
+.param fref=250e6 tref=20n thold=19n tstop=180n tstep=1p vstart=0.35 jump=0 tjump=1
 .param band0=1 band1=1 band2=0 sel0=1 sel1=0
 .include params.spice
 
@@ -20,7 +23,12 @@ vbench vdrv  0  pwl(0 0 200p {vdd})
 * -----------------------------------------------------------------------------
 * Reference through a source resistance and a clock buffer
 * -----------------------------------------------------------------------------
-vref   refsrc 0  pulse(0 {vdd} {tref} 20p 20p {0.5/fref-20p} {1/fref})
+* Two pulse trains, tref and tref + jump. The source follows the later one
+* from tjump on, which falls where both are low, so the reference steps in
+* phase by jump there. jump is zero except in the step bench.
+vearly early  0  pulse(0 {vdd} {tref} 20p 20p {0.5/fref-20p} {1/fref})
+vlate  late   0  pulse(0 {vdd} {tref+jump} 20p 20p {0.5/fref-20p} {1/fref})
+bref   refsrc 0  V = time < {tjump} ? v(early) : v(late)
 rref   refsrc refin  100
 xbuf1  refin  refmid vdrv 0 benchinv
 xbuf2  refmid ref    vdrv 0 benchinv
@@ -97,6 +105,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata loop.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd) v(twinsrc) v(reftwin) v(ph0) v(win)
+print @n.xpll.xcp.nref[delvtrand] @n.xpll.xpfd.nrqp[delvtrand]
 echo PHORX_RUN_COMPLETE
 .endc
 .end

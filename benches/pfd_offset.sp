@@ -89,8 +89,8 @@ meas tran vsup find v(vdd) at=0.5n
 let vh = vsup/2
 
 * reset delay, alignment, delay and supply at zero offset
-meas tran wz_up trig v(xd_z.up) val=vh rise=2 targ v(xd_z.up) val=vh fall=2
-meas tran wz_dn trig v(xd_z.dn) val=vh rise=2 targ v(xd_z.dn) val=vh fall=2
+meas tran wz_up trig v(xd_z.x0.rq) val=vh rise=2 targ v(xd_z.x0.rq) val=vh fall=2
+meas tran wz_dn trig v(xd_z.x0.fq) val=vh rise=2 targ v(xd_z.x0.fq) val=vh fall=2
 meas tran tu_r  when v(xd_z.up)=vh  rise=1 from=4.5n
 meas tran tub_f when v(xd_z.upb)=vh fall=1 from=4.5n
 meas tran tu_f  when v(xd_z.up)=vh  fall=1 from=4.5n
@@ -111,38 +111,41 @@ let supply_ua       = -1e6*ipfd
 print reset_delay_ps skew_up_rise_ps skew_up_fall_ps skew_dn_rise_ps skew_dn_fall_ps ref_to_up_ps supply_ua
 
 * pulse widths and window against offset
-meas tran wu_z trig v(xd_z.up) val=vh rise=2 targ v(xd_z.up) val=vh fall=2
-meas tran wd_z trig v(xd_z.dn) val=vh rise=2 targ v(xd_z.dn) val=vh fall=2
+* The widths are read on the flip-flop outputs rq and fq, which up and dn
+* follow through their skewed drivers: at half swing the drivers' make-before-
+* break skew would add to UP and take from DN.
+meas tran wu_z trig v(xd_z.x0.rq) val=vh rise=2 targ v(xd_z.x0.rq) val=vh fall=2
+meas tran wd_z trig v(xd_z.x0.fq) val=vh rise=2 targ v(xd_z.x0.fq) val=vh fall=2
 meas tran vw_z find v(win_z) at=5.9n
-meas tran wu_p5 trig v(xd_p5.up) val=vh rise=2 targ v(xd_p5.up) val=vh fall=2
-meas tran wd_p5 trig v(xd_p5.dn) val=vh rise=2 targ v(xd_p5.dn) val=vh fall=2
+meas tran wu_p5 trig v(xd_p5.x0.rq) val=vh rise=2 targ v(xd_p5.x0.rq) val=vh fall=2
+meas tran wd_p5 trig v(xd_p5.x0.fq) val=vh rise=2 targ v(xd_p5.x0.fq) val=vh fall=2
 meas tran vw_p5 find v(win_p5) at=5.9n
-meas tran wu_m5 trig v(xd_m5.up) val=vh rise=2 targ v(xd_m5.up) val=vh fall=2
-meas tran wd_m5 trig v(xd_m5.dn) val=vh rise=2 targ v(xd_m5.dn) val=vh fall=2
+meas tran wu_m5 trig v(xd_m5.x0.rq) val=vh rise=2 targ v(xd_m5.x0.rq) val=vh fall=2
+meas tran wd_m5 trig v(xd_m5.x0.fq) val=vh rise=2 targ v(xd_m5.x0.fq) val=vh fall=2
 meas tran vw_m5 find v(win_m5) at=5.9n
-meas tran wu_p20 trig v(xd_p20.up) val=vh rise=2 targ v(xd_p20.up) val=vh fall=2
-meas tran wd_p20 trig v(xd_p20.dn) val=vh rise=2 targ v(xd_p20.dn) val=vh fall=2
+meas tran wu_p20 trig v(xd_p20.x0.rq) val=vh rise=2 targ v(xd_p20.x0.rq) val=vh fall=2
+meas tran wd_p20 trig v(xd_p20.x0.fq) val=vh rise=2 targ v(xd_p20.x0.fq) val=vh fall=2
 meas tran vw_p20 find v(win_p20) at=5.9n
-meas tran wu_m20 trig v(xd_m20.up) val=vh rise=2 targ v(xd_m20.up) val=vh fall=2
-meas tran wd_m20 trig v(xd_m20.dn) val=vh rise=2 targ v(xd_m20.dn) val=vh fall=2
+meas tran wu_m20 trig v(xd_m20.x0.rq) val=vh rise=2 targ v(xd_m20.x0.rq) val=vh fall=2
+meas tran wd_m20 trig v(xd_m20.x0.fq) val=vh rise=2 targ v(xd_m20.x0.fq) val=vh fall=2
 meas tran vw_m20 find v(win_m20) at=5.9n
-meas tran wu_p30 trig v(xd_p30.up) val=vh rise=2 targ v(xd_p30.up) val=vh fall=2
-meas tran wd_p30 trig v(xd_p30.dn) val=vh rise=2 targ v(xd_p30.dn) val=vh fall=2
+meas tran wu_p30 trig v(xd_p30.x0.rq) val=vh rise=2 targ v(xd_p30.x0.rq) val=vh fall=2
+meas tran wd_p30 trig v(xd_p30.x0.fq) val=vh rise=2 targ v(xd_p30.x0.fq) val=vh fall=2
 meas tran vw_p30 find v(win_p30) at=5.9n
-meas tran wu_m30 trig v(xd_m30.up) val=vh rise=2 targ v(xd_m30.up) val=vh fall=2
-meas tran wd_m30 trig v(xd_m30.dn) val=vh rise=2 targ v(xd_m30.dn) val=vh fall=2
+meas tran wu_m30 trig v(xd_m30.x0.rq) val=vh rise=2 targ v(xd_m30.x0.rq) val=vh fall=2
+meas tran wd_m30 trig v(xd_m30.x0.fq) val=vh rise=2 targ v(xd_m30.x0.fq) val=vh fall=2
 meas tran vw_m30 find v(win_m30) at=5.9n
-meas tran wu_p50 trig v(xd_p50.up) val=vh rise=2 targ v(xd_p50.up) val=vh fall=2
-meas tran wd_p50 trig v(xd_p50.dn) val=vh rise=2 targ v(xd_p50.dn) val=vh fall=2
+meas tran wu_p50 trig v(xd_p50.x0.rq) val=vh rise=2 targ v(xd_p50.x0.rq) val=vh fall=2
+meas tran wd_p50 trig v(xd_p50.x0.fq) val=vh rise=2 targ v(xd_p50.x0.fq) val=vh fall=2
 meas tran vw_p50 find v(win_p50) at=5.9n
-meas tran wu_m50 trig v(xd_m50.up) val=vh rise=2 targ v(xd_m50.up) val=vh fall=2
-meas tran wd_m50 trig v(xd_m50.dn) val=vh rise=2 targ v(xd_m50.dn) val=vh fall=2
+meas tran wu_m50 trig v(xd_m50.x0.rq) val=vh rise=2 targ v(xd_m50.x0.rq) val=vh fall=2
+meas tran wd_m50 trig v(xd_m50.x0.fq) val=vh rise=2 targ v(xd_m50.x0.fq) val=vh fall=2
 meas tran vw_m50 find v(win_m50) at=5.9n
-meas tran wu_p100 trig v(xd_p100.up) val=vh rise=2 targ v(xd_p100.up) val=vh fall=2
-meas tran wd_p100 trig v(xd_p100.dn) val=vh rise=2 targ v(xd_p100.dn) val=vh fall=2
+meas tran wu_p100 trig v(xd_p100.x0.rq) val=vh rise=2 targ v(xd_p100.x0.rq) val=vh fall=2
+meas tran wd_p100 trig v(xd_p100.x0.fq) val=vh rise=2 targ v(xd_p100.x0.fq) val=vh fall=2
 meas tran vw_p100 find v(win_p100) at=5.9n
-meas tran wu_m100 trig v(xd_m100.up) val=vh rise=2 targ v(xd_m100.up) val=vh fall=2
-meas tran wd_m100 trig v(xd_m100.dn) val=vh rise=2 targ v(xd_m100.dn) val=vh fall=2
+meas tran wu_m100 trig v(xd_m100.x0.rq) val=vh rise=2 targ v(xd_m100.x0.rq) val=vh fall=2
+meas tran wd_m100 trig v(xd_m100.x0.fq) val=vh rise=2 targ v(xd_m100.x0.fq) val=vh fall=2
 meas tran vw_m100 find v(win_m100) at=5.9n
 let up_ps_z = 1e12*wu_z
 let dn_ps_z = 1e12*wd_z
@@ -226,5 +229,6 @@ let after_hold_b_up_ps = 1e12*whb_up
 let after_hold_a_first_up_ns = 1e9*tha_up
 let after_hold_b_first_up_ns = 1e9*thb_up
 print hold_max_output_v after_hold_a_up_ps after_hold_b_up_ps after_hold_a_first_up_ns after_hold_b_first_up_ns
+echo PHORX_RUN_COMPLETE
 .endc
 .end

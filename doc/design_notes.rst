@@ -538,8 +538,10 @@ their delays in picoseconds. The pumps are tables of current against output
 voltage, and vbp is the replica level through rz with cbp to ground.
 
 Bench model fits the deck at its corner from transistor runs of the same
-netlists. One short run a band at the window middle picks the band that the
-counting search lands on at N = 14, 16 and 18. One gain run in each of those
+netlists. One run at the window middle steps through the eight bands, 1.5 ns
+each after the first, as the band search switches them, and picks the band
+that the counting search lands on at N = 14, 16 and 18 (its frequencies lie
+within 0.4 % of the bands' own settled runs, hand runs at tt, ss and ff). One gain run in each of those
 bands, released near the loop's point, gives the tuning curve from three vctrl
 levels 40 mV apart, kbp and rz from 2 uA into vbp with vctrl held, and cbp
 from the time constant of that step. Bench ``pump_table.sp`` gives both pumps'
@@ -618,10 +620,15 @@ The loop bench at tt with the old reference locked under the slope test
 9. Bench CPU time
 =================
 
-The following table gives the CPU minutes of each bench at each corner from
-the CI run of this revision, with every bench of the three corners sharing 8
-cores. Every transistor bench runs at a 1 ps maximum step, except the loop
-bench, which keeps 3 ps until it is rebuilt.
+The following table gives the CPU minutes of each bench at each corner. The
+osc and spacing rows come from the CI run of revision 4bde232, with every
+bench of the three corners sharing 8 cores, and so do the model row's first
+figures; the model bench then read its bands from eight runs of a band each.
+Its second figures come from one hand run at ss with the band sweep (section
+8), alone on the machine. The loop and step rows come from hand runs of this
+revision's benches at tt with up to 14 runs sharing the 8 cores (section 10),
+the loop's before its start was mended. Every transistor bench runs at a 1 ps
+maximum step.
 
 .. list-table::
    :header-rows: 1
@@ -633,24 +640,155 @@ bench, which keeps 3 ps until it is rebuilt.
      - ff
    * - osc
      - 2
-     - 44.8
-     - 40.4
      - 46.4
+     - 41.8
+     - 49.1
    * - spacing
      - 3
-     - 16.4
-     - 15.2
-     - 17.4
-   * - loop
+     - 16.9
+     - 15.8
+     - 18.8
+   * - model (eight band runs, then the band sweep)
+     - 4
+     - 28.8
+     - 25.2, then 13.8
+     - 28.1
+   * - loop (settling run, transistor run, whole bench)
      - 2
-     - 48.5
-     - 42.5
-     - stops at start-up
+     - 27.0, 47.0, 97.9
+     - not run to the end
+     - not run to the end
+   * - step (transistor run, whole bench)
+     - 2
+     - 46.0, 72.8
+     - not run to the end
+     - not run to the end
 
-The whole sign-off run took 52 minutes of wall time, over the 45-minute aim.
-The osc bench is the largest part, since its gain runs last 12.75 ns each at
-1 ps. Run alone at tt it takes about 33 CPU minutes. The loop bench's tune
-runs now also run at 1 ps, which raised it from 22.7 to about 42 to 48 CPU
-minutes a corner under the shared load. In the same run the loop at tt gave
-a mean offset of 32.1 ps over its last 15 cycles (29.2 ps before the release
-block changed), -40.1 dBc and 8.93 mW, and at ss 2.8 ps and -62.6 dBc.
+The whole loop costs about 29 CPU seconds a nanosecond at 1 ps under that
+load, twice the 15 that the plan assumed, and the settling run with its 288
+transistors about 5.5. So the two transistor benches alone need about 170 CPU
+minutes a corner, and the loop bench's chain of fit, settling run and
+transistor run is about 80 minutes long. CI cannot meet its 45-minute aim, nor
+the 60-minute aim with the two benches, on 8 cores with these benches (the
+README gives the last measured sign-off run). In a sign-off run every bench
+of the three corners starts at once, so bench loop's runs keep the normal
+scheduling weight and the others give way to its chain (bench step at nice 4,
+the rest at nice 10). The
+ngspice KLU solver was tried on the band sweep (212 against 226 CPU seconds,
+same frequencies to five digits) and on the settling run (no gain), and is
+not used.
+
+10. Transistor loop by two runs
+===============================
+
+Bench loop follows the specification's two-run method at each corner and a
+1 ps step, with N = 16 (``PHORX_RATIO`` and ``make ratios`` run N = 14 and
+18). It first fits the blocks as bench model does (section 8), in the band
+that the search lands on. Then:
+
+* The settling run (``settle.sp``) puts the transistor PFD, both pumps, the
+  bias block and C1 around the fitted oscillator (``osc.va``) and the d_fdiv
+  divider, from the fitted lock vctrl with fb 40 ps behind ref, for 72
+  reference cycles. Reference and fb reach the PFD through the same source
+  resistance and bench inverters, fb's last stage sized as the counter's
+  output driver. Devices of the rings' total fins stand on the bias lines as
+  their gate load.
+* Beside it, two timing runs of the whole transistor loop with the PFD held,
+  started 4 mV either side of the fitted lock point, give the start vctrl
+  whose level at the end of hold is the lock point, fb's first settled edge
+  from there and the ring's frequency just before the release, each by
+  interpolation between the two (or up to 3 mV beyond them), and the
+  reference buffer's delay from its pulse's start. Hold moves vctrl before
+  the release (+1.3 mV at tt, -1.9 mV at ss and about +4 mV at ff from the
+  lock point, at about 0.8 of a change of the start). The ring's frequency
+  over the 1.5 ns before the release is printed (``hold_ring_error_mhz``),
+  but it is read while hold still moves vctrl and vbp lags it, so it is not
+  the start's error: +2.5 MHz at tt and -1.3 MHz at ss in hand runs, where
+  the fitted tuning puts the released vctrl on the lock point.
+* The transistor run starts the whole loop there with fb the settled offset
+  plus 1.5 ps behind ref, for 22 reference cycles. Lock, slope, static phase
+  error, spur (vbp ripple times the fitted gain from vbp alone) and power
+  come from it. Lock counts only with 16 ph0 edges between fb edges, and the
+  bench prints whether the run takes back at least a quarter of the 1.5 ps
+  in its first four cycles, in the right direction (``correction_ok``).
+
+The PFD and both pumps with their reference carry threshold offsets of
+15 mV/sqrt(nfin) from one seed a corner, the worst of seeds 1 to 8 for the
+static phase error of bench ``pump_offset.sp`` at the loop's bias (``make
+seeds``). The following table gives those errors (hand runs, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static phase error, seeds 1 to 8, ps
+     - worst seed
+     - without mismatch
+   * - tt
+     - -0.31, 5.39, -2.33, 0.21, 4.36, -1.37, 5.16, 2.49
+     - 2 (+5.39 ps)
+     - +2.03 ps
+   * - ss
+     - 16.88, 14.54, 6.55, 7.66, 21.08, 7.61, 12.98, 8.01
+     - 5 (+21.08 ps)
+     - +14.12 ps
+   * - ff
+     - -2.59, 2.86, -5.61, -3.81, 2.35, -4.70, 3.77, -3.34
+     - 3 (-5.61 ps)
+     - not run
+
+At ss the pumps deliver 0.38 fC a cycle at zero offset against 0.05 fC at tt.
+The tables' UP and DN currents at the ss lock point (27.8 and 29.0 uA) account
+for 0.08 fC of it over the 63 ps reset pulse, so most of it comes from the
+switching. Halving the skew of the pump drivers (their slow devices from 1 to
+2 fins) raised it (17.2 ps at ss, 5.1 ps at tt, 2.5 ps at ff without
+mismatch, hand runs), so it was not kept.
+
+The following table gives the settling runs (hand runs of bench loop,
+schematic around the fitted oscillator and divider, worst seed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first offset
+     - settled offset, last 15 cycles
+     - slope
+     - settled vctrl
+   * - tt
+     - 40.2 ps
+     - 5.57 ps
+     - 0.028 ps a cycle
+     - 0.3417 V
+   * - ss
+     - 39.9 ps
+     - 22.40 ps
+     - 0.039 ps a cycle
+     - 0.3248 V
+   * - ff
+     - 40.5 ps
+     - -5.07 ps
+     - 0.012 ps a cycle
+     - 0.3664 V
+
+The first transistor runs at tt did not start in lock. The bench placed the
+reference from the buffer delay read between the 50 % points of source and
+output, which leaves out the source's own 10 ps to half swing, and it set the
+start vctrl from fb's mean frequency over the hold, while hold still pulled
+vctrl up: the loop started 9.5 ps off its phase and 2.4 MHz off its frequency
+(vctrl 0.26 mV above the fitted lock point, from the timing run). The loop run
+then drifted at 0.17 ps a cycle to 16.0 ps (not locked, -42.5 dBc, 9.01 mW),
+and the step run's response rose to 0.43 of the step against the model's
+0.13 (20.1 % and 39.8 %). The bench now reads the delay from the pulse's
+start and sets the start from the hold's pull on vctrl, as described above.
+The first version of that took the pull to be toward vdd/2, which holds at
+tt but not at ss, where vctrl fell from 0.3246 to 0.3227 V under hold; the
+two bracketing runs replaced it. The 1.5 ps displacement and 22 cycles keep
+the displacement's own tail under the slope test: the model's step response
+at tt (bench model, CI of revision 4bde232) gives 0.025 ps a cycle over
+cycles 7 to 21 for 1.5 ps, and 0.92 ps taken back in the first four.
+
+Bench ``pfd_offset.sp`` now reads the PFD's pulse widths on the flip-flop
+outputs rq and fq, which up and dn follow through their skewed drivers: at tt
+UP lasts 46.5 ps and DN 47.4 ps at zero offset, and the reset pulse is
+47.0 ps (hand run, schematic); at ss 62.5, 63.3 and 62.9 ps.

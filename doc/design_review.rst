@@ -215,7 +215,8 @@ status.
      - osc bench figures ``bandN_kvco_vbp_alone_ghz_per_v`` and
        ``bandN_vbp_compression_pct`` (in place). At tt the gain from vbp alone
        is -6.9 to -7.9 GHz/V and compresses by 57 to 66 % over a 20 uA kick
-       (osc bench, schematic).
+       (osc bench, schematic). The model bench fits kbp at each ratio's own
+       point, and bench loop reads its spur with that fitted gain.
    * - DR-16
      - With 5.6 uA pumps the loop crosses near 2 MHz, a quarter of the 8 MHz
        minimum, and the spread over ratio, band and corner exceeds the
@@ -235,8 +236,9 @@ status.
        cycle.
      - row lock_settled and a measurement test in which a drifting
        sequence reads unlocked (in place). The loop bench at tt reads
-       0.006 ps a cycle (hand run, schematic); ff waits for the rebuilt
-       loop bench.
+       0.006 ps a cycle (hand run, schematic, earlier single-run bench).
+       Bench loop now reads it from the transistor run of the two-run
+       method at every corner (design notes, section 10).
    * - DR-18
      - Converter spread, ring-to-ring error and cell mismatch predict 2.3 to
        2.5 ps of spacing error at ss.
@@ -283,15 +285,21 @@ status.
      - serious
      - The specification's two-run method: a settling run with the fitted
        behavioural oscillator and dividers, then transistors alone in lock.
-     - rows lock_all, lock_settled, static_phase_error (planned).
+     - rows lock_all, lock_settled, static_phase_error from bench loop, now
+       built on the two runs (design notes, section 10). The settling runs
+       pass the slope test at every corner (hand runs); the transistor run
+       with its mended start is first run in this revision's sign-off run,
+       and the rows stay pending until it is read.
    * - DR-24
      - The transistor runs in one bench cost 50 to 57 CPU minutes a corner,
        beyond the CI aim.
      - serious
      - The step response is its own bench, so that the runs spread over the
        workers; the loop at 3.5 and 4.5 GHz is a make target.
-     - CI wall time and the CPU table of the design notes (in place for the
-       oscillator benches, planned for loop and step).
+     - CI wall time and the CPU table of the design notes, which now holds
+       the loop and step benches at tt (hand runs): at 1 ps the whole loop
+       costs about 29 CPU s a nanosecond, twice the plan's figure, so the
+       60-minute aim is not met (pending ci_time).
    * - DR-25
      - The loop repairs did not fit one piece of work, and a bundled attempt
        landed nothing.
@@ -307,8 +315,11 @@ status.
      - pump bench ``pump_offset.sp`` at the loop's bias: worst of 8 seeds
        4.42 ps at tt, 5.80 ps at ss, 3.59 ps at ff with one inverter on each
        pump input (hand runs, schematic, before the resistor-set
-       reference). The locked run with mismatch stays listed as
-       mismatch_loop.
+       reference). On the beta-multiplier reference the worst of 8 seeds is
+       5.39 ps at tt, 21.08 ps at ss and 5.61 ps at ff, and 14.1 ps at ss
+       without mismatch (hand runs): the ss case is not mended, and row
+       static_phase_error stays pending. Bench loop and bench step run the
+       worst seed of each corner on the PFD and pumps.
    * - DR-27
      - The oscillator rows came after the loop that depends on them, so a
        spacing or noise fix would repeat the loop sizing.

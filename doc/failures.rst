@@ -397,3 +397,47 @@ schematic of the benches named.
        phase while the run settles from its start.
      - A run without the step is made beside each step run and its drift is
        taken off.
+   * - At ff the start-up of the beta multiplier did not let go in the
+       pump bench (hand run).
+     - The start-up's 2-fin sense device did not outrun the two-deep vbn
+       stack that pulls ref_st low, so the kick device never turned off
+       and fed ref_ng.
+     - A 4-fin sense device against a stack of four 1-fin devices (about
+       1 uA) turns the kick off at every corner (``cp.sp``).
+
+9. Transistor loop by two runs
+==============================
+
+The following table lists the failures met while the loop bench was rebuilt
+on the two-run method and the step bench was added. Figures come from hand
+runs on the schematic of the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transistor runs at tt started 9.5 ps off the intended phase
+       (bench loop and bench step).
+     - The reference buffer's delay was read between the 50 % points of
+       source and output, so the source's own 10 ps to half swing was left
+       out when the reference pulse was placed.
+     - The delay is read from the twin pulse's start, and the bench checks
+       that the twin source crosses half swing where its pulse puts it.
+   * - The same runs started 2.4 MHz slow, so the loop drifted at 0.17 ps
+       a cycle and the step response rose to 0.43 of the step against the
+       model's 0.13.
+     - The start vctrl was set from fb's mean frequency over the hold, while
+       hold kept pulling vctrl toward vdd/2, which left vctrl 0.26 mV above
+       the lock point when hold ended.
+     - The start is set so that vctrl at the end of hold is the fitted lock
+       point, between two timing runs 4 mV either side of it.
+   * - At ss the worst of 8 seeds gives 21.1 ps of static phase error in the
+       pump bench, and the settling run settles at 22.4 ps (seed 5).
+     - The pumps deliver 0.38 fC a cycle at zero offset at ss (14.1 ps
+       without mismatch), 0.08 fC of it from UP and DN unequal at the lock
+       point, the rest from the switching.
+     - Not mended: halving the drivers' skew made it worse (17.2 ps). Row
+       static_phase_error stays pending.

@@ -1,114 +1,214 @@
 # =============================================================================
-# bench_loop.py  Transistor loop from a phase step, bench loop
+# bench_loop.py  Loop settled on the fitted oscillator, then locked on transistors, bench loop
 # =============================================================================
+import concurrent.futures
 import dataclasses
+import math
+import os
+import shutil
 
 import numpy as np
 
-from sim import deck, gains, measure, operating, waves
+from sim import blocks, deck, loopmodel, measure, mismatch, operating, transistor, waves
 
-F_REF = 250e6
-RATIO = 16
-STEP = 40e-12
-CYCLES = 40
+F_REF = loopmodel.F_REF
+# the loop at 3.5 and 4.5 GHz is run by make ratios, through PHORX_RATIO
+RATIO = int(os.environ.get("PHORX_RATIO", "16"))
+ERROR = 40e-12
+SETTLE_CYCLES = 72
+DISPLACE = 1.5e-12
+CYCLES = 22
 HOLD = 15
-SETTLED = 4.5e-9
-TIMING_STOP = 16e-9
+CORRECTION_CYCLES = 4
+# Worst of seeds 1 to 8 for the static phase error of the PFD and pumps at the
+# loop's bias (bench pump_offset.sp, make mismatch-seeds).
+SEEDS = {"tt": 2, "ss": 5, "ff": 3}
+T_REF = 5e-9
+T_FREE = 3e-9
+T_SLICE = 1.41421e-12
+
+
+# =============================================================================
+# Settling run: transistor PFD, pumps, bias and C1 around the fitted oscillator
+# =============================================================================
+
+def settle_params(corner, fit, error=ERROR, cycles=SETTLE_CYCLES):
+    """Parameters of the settling run, with fb reaching the PFD error later than ref at the first edge.
+
+    Both edges pass through equal bench buffers, so the fitted pair's rising
+    zero that the divider counts must fall tdiv and the slicer's delay ahead
+    of the reference edge plus the error. The pair runs at its vctrl frequency
+    until that crossing, so its start phase follows from the count of turns."""
+    fstart = fit.f0 + fit.kc1 * (fit.vstart - fit.vc0) + fit.kc2 * (fit.vstart - fit.vc0) ** 2
+    tcross = T_REF + error - fit.tdiv - T_SLICE
+    if tcross <= T_FREE:
+        raise deck.RunError("the first counted edge falls before the oscillator follows vbp")
+    turns = fstart * tcross
+    phase0 = 2 * math.pi * (0.75 - (turns - math.floor(turns)))
+    # the slicer counts an x that starts above zero as one more rising edge
+    kfirst = math.ceil(turns) + (1 if math.cos(phase0) > 0 else 0)
+    icount = (fit.ratio - kfirst + 1) % fit.ratio
+    sel0, sel1 = blocks.SELECTS[fit.ratio]
+    return operating.band_params(fit.band) | {
+        "sel0": sel0, "sel1": sel1, "vstart": f"{fit.vstart:.6f}", "tref": f"{T_REF:.6e}",
+        "thold": f"{T_REF - 0.3e-9:.6e}", "tstop": f"{T_REF + cycles / F_REF + 0.5e-9:.6e}",
+        "f0": f"{fit.f0:.8e}", "vc0": f"{fit.vc0:.6f}", "kc1": f"{fit.kc1:.6e}", "kc2": f"{fit.kc2:.6e}",
+        "vbp0": f"{fit.vbp0:.6f}", "gbuf": f"{fit.gbuf:.6f}", "kbp": f"{fit.kbp:.6e}", "ratio": fit.ratio,
+        "icount": icount, "tdiv": f"{fit.tdiv:.6e}", "tslice": f"{T_SLICE:.6e}", "tfree": f"{T_FREE:.4e}",
+        "x0": f"{math.cos(phase0):.9f}", "y0": f"{math.sin(phase0):.9f}"}
+
+
+def prepare_settle(corner, fit, tag="settle"):
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "settle.sp", tag, settle_params(corner, fit), core="")
+    if not blocks.OSDI.exists():
+        raise deck.RunError(f"{blocks.OSDI} is missing: build it with make model")
+    shutil.copy(blocks.OSDI, folder / "osc.osdi")
+    return folder
 
 
 @dataclasses.dataclass
-class Timing:
-    first_fb: float
-    freq: float
-    drift_mean: float
-    drift_edge: float
-    buffer_delay: float
-    cpu: float
+class Settled:
+    offsets: np.ndarray
+    locked: bool
+    error: float
+    slope: float
+    offset: float
+    vctrl: float
 
 
-def timing_run(corner, point, vstart, tag):
-    """With the PFD held: fb's first settled rising edge, fb's frequency, vctrl at the edge, and the buffer delay."""
-    point = dataclasses.replace(point, vctrl=vstart)
-    params = operating.loop_params(corner, point, ref_delay=1e-6, stop=TIMING_STOP, hold_end=1e-6)
-    folder = deck.prepare(corner, deck.ROOT / "benches" / "loop.sp", tag, params, core="xpll.xcore")
-    _, cpu = deck.ngspice(folder, minutes=20)
-    data = waves.read_wrdata(folder / "loop.txt")
+def read_settle(corner, data, hold=HOLD):
+    """Offsets fb - ref at the PFD inputs and the state over the last hold cycles of the settling run."""
     half = corner.vdd / 2
-
-    # the counter leaves its power-up state within its first cycle
+    ref = measure.crossings(data.time, data["ref"], half, "rise")
     fb = measure.crossings(data.time, data["fb"], half, "rise")
-    fb = fb[fb > SETTLED]
-    if len(fb) < 3:
-        raise deck.RunError(f"fb gave {len(fb)} settled edges in the timing run: the oscillator or the divider did not start")
-    twin = measure.crossings(data.time, data["reftwin"], half, "rise")
-    source = measure.crossings(data.time, data["twinsrc"], half, "rise")
-    if len(twin) == 0 or len(source) == 0:
-        raise deck.RunError("the reference buffer twin gave no edge")
-    inside = (data.time >= fb[0]) & (data.time <= fb[-1])
-    vctrl_mean = float(np.mean(data["xpll.vctrl"][inside]))
-    vctrl_edge = float(np.interp(fb[0], data.time, data["xpll.vctrl"]))
-    return Timing(fb[0], measure.frequency(fb) * RATIO, vctrl_mean - vstart, vctrl_edge - vstart, twin[0] - source[0], cpu)
+    ref = ref[ref > T_REF - 0.1e-9]
+    fb = fb[fb > T_REF - 0.5 / F_REF]
+    offsets = measure.pair_offsets(ref, fb)
+    locked, error, slope = measure.lock_state(offsets, hold=hold)
+    window = (data.time >= ref[-hold - 1]) & (data.time <= ref[-1])
+    return Settled(offsets, locked, error, slope, float(np.mean(offsets[-hold:])), float(np.mean(data["vctrl"][window])))
 
 
-def start_point(corner, point):
-    """The start vctrl that puts the oscillator on target when hold ends, corrected once from a timing run."""
-    vstart, cpu = point.vctrl, 0
-    for attempt in range(1):
-        timing = timing_run(corner, point, vstart, f"timing{attempt}")
-        cpu += timing.cpu
-        # hold pulls vctrl toward its preset until it ends, by the same amount in the loop run
-        wanted = vstart + timing.drift_mean + (F_REF * RATIO - timing.freq) / point.kvco_ctrl
-        vstart = wanted - timing.drift_edge
-    return vstart, timing_run(corner, point, vstart, "timing"), cpu
+# =============================================================================
+# Correction of the transistor run
+# =============================================================================
+
+def correction(offsets, settled, displace=DISPLACE, cycles=CORRECTION_CYCLES):
+    """Change of the offset over the first cycles from a start displaced from the settled offset,
+    and whether it takes back at least a quarter of the displacement, in the right direction."""
+    offsets = measure._array(offsets, "offsets")
+    if offsets.size <= cycles:
+        raise measure.MeasureError(f"the correction needs more than {cycles} offsets, {offsets.size} given")
+    if displace == 0:
+        raise measure.MeasureError("the correction needs a displaced start")
+    change = float(offsets[cycles] - offsets[0])
+    start = float(offsets[0] - settled)
+    right = start * displace > 0 and change * start < 0 and abs(change) >= abs(displace) / 4
+    return change, right
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+
+def mismatch_seed(corner):
+    if corner.name not in SEEDS:
+        raise deck.RunError(f"no mismatch seed named for corner {corner.name}")
+    return SEEDS[corner.name]
+
+
+def seed_search(corner, fit):
+    """The static phase error of every seed of the PFD and pumps at the loop's bias, for make seeds."""
+    offsets, draws, worst = mismatch.pump_seeds(corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO])
+    for seed in sorted(offsets):
+        print(f"# seed {seed}  static phase error {offsets[seed] * 1e12:+7.2f} ps  "
+              + "  ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in draws[seed].items()))
+    deck.figure("worst_seed", worst)
+    deck.figure("worst_seed_error_ps", offsets[worst] * 1e12)
 
 
 def main():
     corner = deck.corner_from_env()
+    deck.NICE = 0
     started = deck.cpu_seconds()
-    low, high = operating.window(corner)
-    centres, _ = gains.band_sweep(corner, (low + high) / 2)
-    point, cpu = operating.find(corner, F_REF * RATIO, centres)
-    vstart, timing, cpu_timing = start_point(corner, point)
+    if RATIO not in blocks.SELECTS:
+        raise deck.RunError(f"PHORX_RATIO must be one of {', '.join(map(str, blocks.SELECTS))}, not {RATIO}")
+    fit = blocks.fit_loop(corner, [RATIO])[RATIO]
+    if os.environ.get("PHORX_SEED_SEARCH"):
+        seed_search(corner, fit)
+        return
+    seed = mismatch_seed(corner)
+    point = operating.Point(fit.band, fit.vstart, RATIO * F_REF, fit.vbp0 + fit.gbuf * (fit.vstart - fit.vc0),
+                            fit.kvco_ctrl(), fit.kbp)
 
-    # closed loop from the phase step
-    ref_delay = timing.first_fb - STEP - timing.buffer_delay
-    stop = ref_delay + CYCLES / F_REF + 0.5e-9
-    # hold keeps the PFD in reset until just before the first compared edge
-    point = dataclasses.replace(point, vctrl=vstart)
-    params = operating.loop_params(corner, point, ref_delay=ref_delay, stop=stop, hold_end=timing.first_fb - 0.3e-9)
-    folder = deck.prepare(corner, deck.ROOT / "benches" / "loop.sp", "loop", params, core="xpll.xcore")
-    _, cpu_loop = deck.ngspice(folder, minutes=60)
-    data = waves.read_wrdata(folder / "loop.txt")
+    # settling run, and the transistor timing runs beside it
+    settle_folder = prepare_settle(corner, fit)
+    mismatch.apply(settle_folder, seed)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        settle_job = pool.submit(deck.ngspice, settle_folder, 90)
+        vstart, timing, _ = transistor.start_point(corner, point, RATIO, seed)
+        settle_log, cpu_settle = settle_job.result()
+    settled = read_settle(corner, waves.read_wrdata(settle_folder / "settle.txt"))
 
-    half = corner.vdd / 2
-    ref = measure.crossings(data.time, data["ref"], half, "rise")
-    fb = measure.crossings(data.time, data["fb"], half, "rise")
-    offsets = measure.pair_offsets(ref, fb)
+    # transistor run from the settled phase, displaced to show the correction
+    run = transistor.run_from(corner, point, vstart, timing, settled.offset + DISPLACE, CYCLES, "loop", seed)
+    draws = transistor.drawn(corner.folder / "loop")
+    if list(draws.values()) != list(mismatch.drawn(settle_log, mismatch.PUMP_PROBES).values()):
+        raise deck.RunError("the settling and transistor runs drew different offsets for the same seed")
+    offsets = run.offsets
     locked, static_error, slope = measure.lock_state(offsets, hold=HOLD)
-    window = (ref[-HOLD - 1], ref[-1])
-    ripple = measure.tone_amplitude(data.time, data["xpll.vbp"], F_REF, *window)
-    spur = measure.spur_dbc(ripple, abs(point.kvco_vbp), F_REF)
-    power = measure.average_power(data.time, data["i(vdd)"], corner.vdd, *window)
+    change, right_sign = correction(offsets, settled.offset)
+    count_ok = len(run.counts) >= CYCLES - 1 and all(count == RATIO for count in run.counts)
+    window = (run.ref[-HOLD - 1], run.ref[-1])
+    ripple = measure.tone_amplitude(run.data.time, run.data["xpll.vbp"], F_REF, *window)
+    spur = measure.spur_dbc(ripple, abs(fit.kbp), F_REF)
+    power = measure.average_power(run.data.time, run.data["i(vdd)"], corner.vdd, *window)
 
+    print(f"# settling run: transistor PFD, pumps, bias and C1 around the fitted oscillator and divider, band {fit.band}")
+    for cycle, offset in enumerate(settled.offsets):
+        print(f"# settle cycle {cycle:2d}  offset {offset * 1e12:8.2f} ps")
+    print(f"# transistor run: the whole loop on transistors from the settled phase plus {DISPLACE * 1e12:g} ps")
     for cycle, offset in enumerate(offsets):
-        print(f"# cycle {cycle:2d}  offset {offset * 1e12:8.2f} ps")
-    deck.figure("band", point.band)
-    deck.figure("vctrl_start_v", point.vctrl)
-    deck.figure("start_error_mhz", (timing.freq - F_REF * RATIO) / 1e6)
-    deck.figure("kvco_vbp_ghz_per_v", point.kvco_vbp / 1e9)
+        count = run.counts[cycle] if cycle < len(run.counts) else "-"
+        print(f"# loop cycle {cycle:2d}  offset {offset * 1e12:8.2f} ps  ph0 edges to the next fb {count}")
+    print(f"# mismatch seed {seed} on the PFD and pumps with their reference, "
+          + "  ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in draws.items()))
+
+    deck.figure("seed", seed)
+    deck.figure("band", fit.band)
+    # settling run
+    deck.figure("settle_first_offset_ps", settled.offsets[0] * 1e12)
+    deck.figure("settle_cycles", len(settled.offsets))
+    deck.figure("settle_locked", int(settled.locked))
+    deck.figure("settle_slope_ps_per_cycle", abs(settled.slope) * 1e12)
+    deck.figure("settle_offset_ps", settled.offset * 1e12)
+    deck.figure("settle_vctrl_v", settled.vctrl)
+    # transistor run
+    deck.figure("vctrl_start_v", vstart)
+    deck.figure("vctrl_settle_minus_release_mv", 1e3 * (settled.vctrl - timing.vctrl_release))
+    deck.figure("vctrl_release_v", timing.vctrl_release)
+    # the ring over the 1.5 ns before the release, while hold still moves vctrl and vbp lags it
+    deck.figure("hold_ring_error_mhz", (timing.freq_release - F_REF * RATIO) / 1e6)
     deck.figure("first_offset_ps", offsets[0] * 1e12)
-    deck.figure("locked", int(locked))
+    deck.figure("correction_ps", change * 1e12)
+    deck.figure("correction_ok", int(right_sign))
+    deck.figure("count_ok", int(count_ok))
+    deck.figure("locked", int(locked and count_ok))
     deck.figure("offset_slope_ps_per_cycle", abs(slope) * 1e12)
     deck.figure("static_phase_error_ps", static_error * 1e12)
+    deck.figure("kbp_ghz_per_v", fit.kbp / 1e9)
     deck.figure("ripple_vbp_mv", ripple * 1e3)
     deck.figure("ref_spur_dbc", spur)
     deck.figure("power_mw", power * 1e3)
-    deck.figure("cpu_minutes_loop", cpu_loop / 60)
+    for index, table, volts in ((1, fit.pump1, vstart), (2, fit.pump2, point.vbp)):
+        # the PFD's dn makes the pumps source current, its up makes them sink it
+        source, sink = table.at(volts)
+        deck.figure(f"pump{index}_dn_ua", source * 1e6)
+        deck.figure(f"pump{index}_up_ua", sink * 1e6)
+    deck.figure("cpu_minutes_settle", cpu_settle / 60)
+    deck.figure("cpu_minutes_loop", run.cpu / 60)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, waves.WaveError, measure.MeasureError) as error:
-        deck.fail(str(error))
+    deck.run_bench(main)

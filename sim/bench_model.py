@@ -22,7 +22,7 @@ BLOCKS = ("detector", "divider", "pumps", "vbp")
 # Model runs
 # =============================================================================
 
-def prepare_model(corner, fit, tag, step=STEP):
+def prepare_model(corner, fit, tag, step=STEP, t_step=T_STEP, after=AFTER_STEP):
     folder = corner.folder / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -30,7 +30,7 @@ def prepare_model(corner, fit, tag, step=STEP):
     if not OSDI.exists():
         raise deck.RunError(f"{OSDI} is missing: build it with make model")
     shutil.copy(OSDI, folder / "osc.osdi")
-    run = {"step": f"{step:.4e}", "tstep": f"{T_STEP:.4e}", "tstop": f"{T_STEP + AFTER_STEP:.4e}",
+    run = {"step": f"{step:.4e}", "tstep": f"{t_step:.4e}", "tstop": f"{t_step + after:.4e}",
            "tmax": f"{T_MAX:.3e}"}
     (folder / "params.spice").write_text(fit.params_text() + deck.param_text(run))
     (folder / "tables.spice").write_text(loopmodel.tables_text(fit.pump1, fit.pump2))
@@ -51,7 +51,7 @@ def output_shift(data, fit, t_step=T_STEP):
     return -(excess - np.mean(excess[before])) / (2 * np.pi * nominal)
 
 
-def step_samples(data, fit, still=None, step=STEP, t_step=T_STEP):
+def step_samples(data, fit, still=None, step=STEP, t_step=T_STEP, minimum=50):
     """Output shift over the step, in steps, at every reference edge from the step on.
 
     With a run without the step (still), its shift is taken off, so that a slow
@@ -63,7 +63,7 @@ def step_samples(data, fit, still=None, step=STEP, t_step=T_STEP):
         shift = shift - output_shift(still, fit, t_step)
     ref = measure.crossings(data.time, data["ref"], 0.5, "rise")
     ref = ref[ref > t_step]
-    if ref.size < 50:
+    if ref.size < minimum:
         raise measure.MeasureError(f"the model run gave {ref.size} reference edges after the step")
     return np.interp(ref, data.time, shift) / step
 
@@ -144,7 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, waves.WaveError, measure.MeasureError) as error:
-        deck.fail(str(error))
+    deck.run_bench(main)

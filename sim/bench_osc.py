@@ -178,7 +178,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, waves.WaveError, measure.MeasureError) as error:
-        deck.fail(str(error))
+    deck.run_bench(main)

@@ -1,16 +1,16 @@
 # =============================================================================
 # bench_spacing.py  Phase spacing under threshold mismatch, bench spacing
 # =============================================================================
-import math
 import re
 
 import numpy as np
 
-from sim import deck, measure, operating, waves
+from sim import deck, measure, mismatch, operating, waves
+from sim.mismatch import with_mismatch
 
 TARGET = 4.0e9
 SEEDS = range(1, 9)
-SIGMA = 0.015
+SIGMA = mismatch.SIGMA
 STOP = 5e-9
 LATE_PERIODS = 2
 SETTLED = 0.1e-12
@@ -27,29 +27,6 @@ PROBES = {"ring_pair": "n.xcore.xtro.x00.nin1", "ring_tail": "n.xcore.xtro.x23.n
 # =============================================================================
 # Mismatch netlists
 # =============================================================================
-
-DEVICE = re.compile(r"^(N\S*\s[^$]*?\bnfin=(\d+)\b[^$]*?)(\s*(\$.*)?)$", re.I)
-
-
-def with_mismatch(text, blocks=None, sigma=SIGMA):
-    """Text with a DELVTRAND draw of sigma/sqrt(nfin) on every device line, in every subcircuit or only those named."""
-    lines, inside = [], None
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            inside = None
-        if (match := DEVICE.match(line)) and (blocks is None or inside in blocks):
-            if "delvtrand" in line.lower():
-                raise deck.RunError(f"device line already carries a threshold offset: {line.strip()}")
-            draw = f" delvtrand={{agauss(0, {sigma:g}/sqrt({match.group(2)}), 1)}}"
-            line = match.group(1) + draw + match.group(3)
-        elif line.lstrip()[:1].upper() == "N" and (blocks is None or inside in blocks):
-            raise deck.RunError(f"device line without a plain fin count: {line.strip()}")
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
 
 def prepare_seed(corner, point, seed, blocks=None, tag="seed"):
     """Run folder of one seed, with its own mismatched copy of the cells and parents."""
@@ -163,12 +140,9 @@ def find_point(corner, target=TARGET, tag="find"):
 
 def worst_seed(errors, seeds=SEEDS):
     """The seed with the largest worst error; every seed must have its figure."""
-    if missing := [seed for seed in seeds if seed not in errors]:
-        raise measure.MeasureError(f"no spacing figure for seed {', '.join(map(str, missing))}")
-    if extra := sorted(set(errors) - set(seeds)):
-        raise measure.MeasureError(f"spacing figure for an unknown seed {', '.join(map(str, extra))}")
+    mismatch.check_seeds(errors, seeds, "spacing figure")
     for seed in seeds:
-        if not math.isfinite(errors[seed]) or errors[seed] < 0:
+        if errors[seed] < 0:
             raise measure.MeasureError(f"seed {seed} has no valid spacing error ({errors[seed]})")
     return max(seeds, key=lambda seed: errors[seed])
 
@@ -215,7 +189,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (deck.RunError, waves.WaveError, measure.MeasureError) as error:
-        deck.fail(str(error))
+    deck.run_bench(main)

@@ -81,6 +81,8 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     (folder / "cells.spice").write_text(cells)
     (folder / "parents.spice").write_text("".join(f'.include "{path}"\n' for path in parents))
     (folder / "params.spice").write_text(param_text(params or {}))
+    # decks that take mismatch include seed.spice first; without draws it holds no seed
+    (folder / "seed.spice").write_text("* no mismatch drawn\n")
 
     # the window-centre divider of the transistor bias settles in 100 ns, so it starts settled
     vmid = f"{core}.xbias.vmid" if core else "xbias.vmid"
@@ -91,11 +93,20 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     return folder
 
 
+# Scheduling weight of a bench's runs (Unix nice). In a sign-off run every
+# bench of the three corners shares the cores; the loop bench's chain of fit,
+# settling run and transistor run is the longest, so the other benches give
+# way to it. A bench sets its own before its first run.
+NICE = 10
+
+
 def ngspice(folder, minutes=30):
     """Run deck.sp in its folder; the log must show the deck's end marker and no error. Returns (log, CPU seconds)."""
     log = folder / "deck.log"
+    # nice replaces itself with ngspice, so the process and its usage are ngspice's
+    command = (["nice", "-n", str(NICE)] if NICE else []) + ["ngspice", "-b", "deck.sp"]
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
         timer = threading.Timer(minutes * 60, process.kill)
         timer.start()
         _, status, usage = os.wait4(process.pid, 0)
@@ -138,3 +149,12 @@ def figure(name, value, digits=5):
 def fail(message):
     print(f"Error: {message}", file=sys.stderr, flush=True)
     raise SystemExit(1)
+
+
+def run_bench(main):
+    """Run a bench's main; a run, wave or measurement error ends it with a message and exit 1."""
+    from sim import measure, waves
+    try:
+        main()
+    except (RunError, waves.WaveError, measure.MeasureError) as error:
+        fail(str(error))

@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py  Tuning curves and lock transient for the datasheet
+# plots.py  Tuning curves, lock transient and step response for the datasheet
 # =============================================================================
 import argparse
 import re
@@ -34,34 +34,60 @@ def tuning(osc_log, out):
     figure.savefig(out)
 
 
-def lock(loop_data, out, vdd=0.7):
-    """Reference-to-feedback offset per cycle and the control voltages of the loop bench."""
-    data = waves.read_wrdata(loop_data)
-    ref = measure.crossings(data.time, data["ref"], vdd / 2, "rise")
-    fb = measure.crossings(data.time, data["fb"], vdd / 2, "rise")
-    offsets = measure.pair_offsets(ref, fb)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot(ref[-len(offsets):] * 1e9, offsets * 1e12, marker=".")
-    top.set_ylabel("fb - ref, ps")
-    top.set_title("Lock from a phase step at tt, bench loop, schematic", fontsize=9)
-    bottom.plot(data.time * 1e9, data["xpll.vctrl"], label="vctrl")
-    bottom.plot(data.time * 1e9, data["xpll.vbp"], label="vbp", linewidth=0.5)
-    bottom.set_xlabel("time, ns")
-    bottom.set_ylabel("V")
-    bottom.legend(fontsize=7)
+def lock(loop_folder, out, vdd=0.7):
+    """Reference-to-feedback offset per cycle of the loop bench's settling run and of its transistor run."""
+    folder = Path(loop_folder)
+    settle = waves.read_wrdata(folder / "settle" / "settle.txt")
+    run = waves.read_wrdata(folder / "loop" / "loop.txt")
+    runs = []
+    for data, ref_name, fb_name in ((settle, "ref", "fb"), (run, "ref", "fb")):
+        ref = measure.crossings(data.time, data[ref_name], vdd / 2, "rise")
+        fb = measure.crossings(data.time, data[fb_name], vdd / 2, "rise")
+        # the first fb edges come from the counter's power-up while the PFD is held
+        fb = fb[fb > ref[0] - 2e-9]
+        runs.append(measure.pair_offsets(ref, fb))
+    start = runs[0].size
+    curves = [(np.arange(start), runs[0] * 1e12, ".", "settling run: transistor PFD, pumps, bias, C1; fitted oscillator"),
+              (start + np.arange(runs[1].size), runs[1] * 1e12, ".", "transistor run: whole loop")]
+    two_curves(curves, ("reference cycle", "fb - ref, ps"), "Lock at tt from a 40 ps phase error, bench loop, schematic", out)
+
+
+def two_curves(curves, labels, title, out):
+    """A small plot of labelled curves, each (x, y, marker, label)."""
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for x, y, marker, label in curves:
+        axes.plot(x, y, marker=marker, label=label)
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
+
+
+def step(step_log, out):
+    """Phase error after the reference step on the transistor loop and on the model, from the step bench's table."""
+    rows = re.findall(r"(?m)^#\s+(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", Path(step_log).read_text())
+    if len(rows) < 2:
+        raise SystemExit(f"{step_log}: no step table")
+    edges, measured, modelled = (np.array([float(row[index]) for row in rows]) for index in range(3))
+    curves = [(edges, measured, "o", "transistor run: whole loop (schematic)"),
+              (edges, modelled, "x", "model: fitted blocks")]
+    two_curves(curves, ("reference edge after the step", "phase error, steps"), "Phase step of 40 ps at tt, bench step", out)
 
 
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
     parser.add_argument("--osc", help="command.log of bench osc at tt")
-    parser.add_argument("--loop", help="loop.txt of bench loop at tt")
+    parser.add_argument("--loop", help="run folder of bench loop at tt")
+    parser.add_argument("--step", help="command.log of bench step at tt")
     args = parser.parse_args()
     if args.osc:
         tuning(args.osc, DOC / "tuning_tt.png")
     if args.loop:
         lock(args.loop, DOC / "lock_tt.png")
+    if args.step:
+        step(args.step, DOC / "step_tt.png")
 
 
 if __name__ == "__main__":

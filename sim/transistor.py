@@ -1,0 +1,163 @@
+# =============================================================================
+# transistor.py  Whole transistor loop: timing runs and a run started at a phase
+# =============================================================================
+import concurrent.futures
+import dataclasses
+
+import numpy as np
+
+from sim import deck, loopmodel, measure, mismatch, operating, waves
+
+F_REF = loopmodel.F_REF
+SETTLED = 4.5e-9
+# the timing run ends once fb's first settled edge, at most one fb period after SETTLED, is past
+TIMING_STOP = 9.2e-9
+
+
+# The twin source's pulse starts at 0.5 ns with a 20 ps ramp (loop.sp), and
+# the hold ends this long before the first compared fb edge.
+TWIN_START = 0.5e-9
+SOURCE_RAMP = 20e-12
+RELEASE_LEAD = 0.3e-9
+LOCAL_WINDOW = 1.5e-9
+
+
+@dataclasses.dataclass
+class Timing:
+    first_fb: float
+    vctrl_release: float
+    freq_release: float
+    buffer_delay: float
+    cpu: float
+
+
+def prepare(corner, point, tag, seed=None, **run):
+    """Folder of one run of the whole loop, with the PFD and pump draws of the seed if one is given."""
+    params = operating.loop_params(corner, point, **run)
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "loop.sp", tag, params, core="xpll.xcore")
+    if seed is not None:
+        mismatch.apply(folder, seed)
+    return folder
+
+
+def local_frequency(corner, data, end, window=LOCAL_WINDOW):
+    """ph0's frequency over an even number of periods ending at or before end, and vctrl's mean there.
+
+    ph0 drives the divider, whose two states load it differently on
+    alternate cycles, so the window holds an even number of periods."""
+    ph0 = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
+    edges = ph0[(ph0 >= end - window) & (ph0 <= end)]
+    periods = (edges.size - 1) // 2 * 2
+    if periods < 2:
+        raise measure.MeasureError(f"ph0 gave {edges.size} edges in the {window * 1e9:g} ns before {end * 1e9:.3f} ns")
+    edges = edges[-periods - 1:]
+    inside = (data.time >= edges[0]) & (data.time <= edges[-1])
+    return periods / (edges[-1] - edges[0]), float(np.mean(data["xpll.vctrl"][inside]))
+
+
+def timing_run(corner, point, vstart, ratio, tag, seed=None):
+    """With the PFD held: fb's first settled rising edge, vctrl and the ring frequency where the loop run's
+    hold would end, and the delay from a reference pulse's start to its buffered edge."""
+    point = dataclasses.replace(point, vctrl=vstart)
+    folder = prepare(corner, point, tag, seed, ref_delay=1e-6, stop=TIMING_STOP, hold_end=1e-6)
+    _, cpu = deck.ngspice(folder, minutes=30)
+    data = waves.read_wrdata(folder / "loop.txt")
+    half = corner.vdd / 2
+
+    # the counter leaves its power-up state within its first cycle
+    fb = measure.crossings(data.time, data["fb"], half, "rise")
+    fb = fb[fb > SETTLED]
+    if len(fb) < 1:
+        raise deck.RunError("fb gave no settled edge in the timing run: the oscillator or the divider did not start")
+    twin = measure.crossings(data.time, data["reftwin"], half, "rise")
+    source = measure.crossings(data.time, data["twinsrc"], half, "rise")
+    if len(twin) == 0 or len(source) == 0:
+        raise deck.RunError("the reference buffer twin gave no edge")
+    if abs(source[0] - TWIN_START - SOURCE_RAMP / 2) > 1e-12:
+        raise deck.RunError(f"the twin source crosses half the supply at {source[0] * 1e12:.1f} ps, not where its pulse puts it")
+    release = fb[0] - RELEASE_LEAD
+    freq_release, _ = local_frequency(corner, data, release)
+    vctrl_release = float(np.interp(release, data.time, data["xpll.vctrl"]))
+    return Timing(fb[0], vctrl_release, freq_release, twin[0] - TWIN_START, cpu)
+
+
+# Two timing runs, started this far either side of the lock point, bracket the
+# start whose vctrl at the end of hold is the lock point: hold moves vctrl
+# before the release (+1.3 mV at tt, -1.9 mV at ss, about +4 mV at ff, earlier
+# timing runs), at about 0.8 of a change of the start. The start may lie up to
+# EXTEND beyond the two.
+BRACKET = 4e-3
+EXTEND = 3e-3
+
+
+def interpolate(low, high, start_low, start_high, locked):
+    """The start whose vctrl at the end of hold is locked, and the timing there, from two timing runs."""
+    gain = (high.vctrl_release - low.vctrl_release) / (start_high - start_low)
+    if not 0.3 <= gain <= 1.5:
+        raise measure.MeasureError(f"vctrl at the end of hold moved by {gain:.2f} of the start's change, "
+                                   "outside 0.3 to 1.5")
+    if abs(high.first_fb - low.first_fb) > 0.5 / F_REF:
+        raise measure.MeasureError("the two timing runs found different first fb edges")
+    start = start_low + (locked - low.vctrl_release) / gain
+    if not min(start_low, start_high) - EXTEND <= start <= max(start_low, start_high) + EXTEND:
+        raise measure.MeasureError(f"the start {start:.4f} V lies outside the timing runs' "
+                                   f"{start_low:.4f} to {start_high:.4f} V")
+    share = (start - start_low) / (start_high - start_low)
+    between = lambda one, other: one + share * (other - one)  # noqa: E731
+    timing = Timing(between(low.first_fb, high.first_fb), locked,
+                    between(low.freq_release, high.freq_release), low.buffer_delay, low.cpu + high.cpu)
+    return start, timing
+
+
+def start_point(corner, point, ratio, seed=None):
+    """The start vctrl whose level at the end of hold is the fitted lock point (point.vctrl), and the timing
+    of a run from it, from two timing runs side by side that bracket it, and the lower of the two."""
+    locked = point.vctrl
+    starts = (locked - BRACKET, locked + BRACKET)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(lambda pair: timing_run(corner, point, pair[0], ratio, pair[1], seed),
+                             zip(starts, ("timing_low", "timing_high")))
+    start, timing = interpolate(low, high, *starts, locked)
+    return start, timing, low
+
+
+def counts_per_cycle(corner, data, fb):
+    """Rising edges of ph0 between each pair of fb edges."""
+    ph0 = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
+    return [int(np.count_nonzero((ph0 > first) & (ph0 <= second))) for first, second in zip(fb[:-1], fb[1:])]
+
+
+@dataclasses.dataclass
+class Run:
+    offsets: np.ndarray
+    counts: list
+    data: waves.Waves
+    ref: np.ndarray
+    cpu: float
+
+
+def run_from(corner, point, vstart, timing, start_offset, cycles, tag, seed=None, jump=0.0, jump_cycle=None):
+    """The whole loop from vstart with fb start_offset behind ref at the first compared edge, for the given
+    reference cycles; with a jump, the reference steps later by it from edge jump_cycle on."""
+    ref_delay = timing.first_fb - start_offset - timing.buffer_delay
+    stop = ref_delay + cycles / F_REF + 0.5e-9
+    run = {"ref_delay": ref_delay, "stop": stop, "hold_end": timing.first_fb - RELEASE_LEAD}
+    folder = prepare(corner, dataclasses.replace(point, vctrl=vstart), tag, seed, **run)
+    if jump:
+        # the jump falls in the second half of the cycle before, where both trains are low
+        with open(folder / "params.spice", "a") as stream:
+            stream.write(deck.param_text({"jump": f"{jump:.6e}", "tjump": f"{ref_delay + (jump_cycle - 0.25) / F_REF:.6e}"}))
+    _, cpu = deck.ngspice(folder, minutes=120)
+    data = waves.read_wrdata(folder / "loop.txt")
+    half = corner.vdd / 2
+    ref = measure.crossings(data.time, data["ref"], half, "rise")
+    fb = measure.crossings(data.time, data["fb"], half, "rise")
+    fb = fb[fb > timing.first_fb - 0.5 / F_REF]
+    offsets = measure.pair_offsets(ref, fb)
+    return Run(offsets, counts_per_cycle(corner, data, fb), data, ref, cpu)
+
+
+def drawn(folder):
+    """DELVTRAND of the probe devices as the whole loop drew them."""
+    return mismatch.drawn((folder / "deck.log").read_text(errors="replace"),
+                          ["n.xpll." + name[2:] for name in mismatch.PUMP_PROBES])

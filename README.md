@@ -44,13 +44,13 @@ built stand in `signoff/pending` with their reason.
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | phase_spacing | at most 2.0 ps | 3.46 ps at tt, 4.83 ps at ss, 3.83 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 | loop bench, tt, schematic | met |
-| lock_all | locked at every corner | 1 at tt and ss; ff stops in start-up at the loop bench's 3 ps step | loop bench, tt ss ff, schematic | pending |
-| lock_settled | at most 0.1 ps a cycle | 0.006 ps at tt (pumps at the tail density, before the resistor-set reference) | loop bench, tt, schematic, hand run | pending (ff) |
-| static_phase_error | at most 20 ps | 3.8 ps at tt (same hand run) | loop bench, tt, schematic | pending (ff, mismatch) |
-| ref_spur | at most -32 dBc | -40.1 dBc at tt, -62.6 dBc at ss | loop bench, tt ss, schematic | pending (ff) |
-| power | at most 20 mW at tt | 8.93 mW | loop bench, tt, schematic | met |
-| model_agreement, model_agreement_relative | at most 20 % | no model or step bench yet | | pending |
+| lock_tt | locked | 1 (earlier single-run loop bench, CI of revision 4bde232); the two-run bench's transistor run with the mended start is first run in this revision's sign-off run | loop bench, tt, schematic | met before |
+| lock_all | locked at every corner | settling runs settle at tt, ss, ff; transistor runs with the mended start first run in this revision's sign-off run | loop bench (two runs), tt ss ff, schematic and fitted oscillator | pending |
+| lock_settled | at most 0.1 ps a cycle | settling runs 0.028 (tt), 0.039 (ss), 0.012 (ff) ps a cycle; the row reads the transistor run | loop bench, settling run (fitted oscillator), hand runs | pending |
+| static_phase_error | at most 20 ps | settling runs 5.57 ps (tt), 22.40 ps (ss), -5.07 ps (ff), worst of 8 seeds | loop bench, settling run (fitted oscillator), hand runs | pending (ss) |
+| ref_spur | at most -32 dBc | -42.5 dBc at tt (first transistor run, not in lock) | loop bench, tt, schematic, hand run | pending |
+| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run (first run, not in lock), schematic, hand run | met |
+| model_agreement, model_agreement_relative | at most 20 % | 20.1 % and 39.8 % at tt (first step run, started 2.4 MHz off lock) | step bench, tt, schematic against the model, hand run | pending |
 | bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.28 MHz (ss, N = 18) to 11.12 MHz (ff, N = 18) | model bench, tt ss ff, model fitted to the schematic | met |
 | phase_margin | at least 55 deg | 70.6 deg (ff, N = 16) | model bench, tt ss ff, model fitted to the schematic | met |
 | lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
@@ -73,11 +73,15 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
-| CPU time a corner | osc 40 to 46, spacing 15 to 17, loop 42 to 48 minutes | `.ci/run`, 8 cores shared |
-| whole sign-off run | 52 minutes of wall time on 8 cores | `.ci/run` in a fresh clone |
+| CPU time a corner | osc 42 to 49, spacing 16 to 19, model 25 to 29 (13.8 at ss with the band sweep, hand run) minutes; loop 97.9 and step 72.8 minutes at tt (hand runs) | `.ci/run` of revision 4bde232 and hand runs, 8 cores shared |
+| whole sign-off run | 68 minutes of wall time on 8 cores before the loop and step benches were rebuilt; about 80 minutes or more with them (design notes, section 9) | `.ci/run` in a fresh clone of revision 4bde232 |
 
 The two plots below are drawn by `sim/plots.py` (`make plots`) from the
 outputs of an earlier sign-off run, and are committed as generated files.
+The lock plot comes from the earlier single-run loop bench (revision 4bde232);
+`make plots` now draws the settling and transistor runs of the two-run loop
+bench, and the step response of bench step (`doc/step_tt.png`, not drawn
+yet).
 
 ![Tuning at tt](doc/tuning_tt.png)
 ![Lock from a phase step at tt](doc/lock_tt.png)
@@ -91,6 +95,8 @@ ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 |-------------|------------------------------------------------------------------------------|
 | `make loop` | installs the Debian packages below, runs the locked transistor loop at tt and prints its figures |
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
+| `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
+| `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
 `signoff run` on every configuration in `signoff/`, and prints
