@@ -7,7 +7,7 @@ CONFIG   := signoff/pll.toml
 CORNER   ?= tt
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-corners
 
 all: build
 
@@ -67,4 +67,10 @@ seeds: build
 ratios: build
 	for ratio in 14 18; do \
 	  PHORX_RATIO=$$ratio $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/ratios/n$$ratio; \
+	done
+
+# the step bench at ss and ff, which the sign-off run leaves out for its time
+step-corners: build
+	for corner in ss ff; do \
+	  PHORX_STEP_CORNERS=1 $(SIGNOFF) sim $(CONFIG) step --corner $$corner --out build/step/$$corner; \
 	done

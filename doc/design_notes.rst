@@ -670,10 +670,14 @@ transistors about 5.5. So the two transistor benches alone need about 170 CPU
 minutes a corner, and the loop bench's chain of fit, settling run and
 transistor run is about 80 minutes long. CI cannot meet its 45-minute aim, nor
 the 60-minute aim with the two benches, on 8 cores with these benches (the
-README gives the last measured sign-off run). In a sign-off run every bench
-of the three corners starts at once, so bench loop's runs keep the normal
-scheduling weight and the others give way to its chain (bench step at nice 4,
-the rest at nice 10). The
+README gives the last measured sign-off run). The sign-off run gives each
+bench of each corner one of the 8 cores' slots, in the order of the rows of
+the locked limits, and starts a waiting bench whenever a slot frees. With
+the step bench at all three corners, the last to start would begin after the
+oscillator benches, near 50 minutes in, and end near two hours, so the
+sign-off run takes the step at tt alone (``make step-corners`` runs ss and
+ff). Bench loop's runs keep the normal scheduling weight and the others give
+way to its chain (bench step at nice 4, the rest at nice 10). The
 ngspice KLU solver was tried on the band sweep (212 against 226 CPU seconds,
 same frequencies to five digits) and on the settling run (no gain), and is
 not used.

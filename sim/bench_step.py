@@ -2,6 +2,7 @@
 # bench_step.py  Phase step on the transistor loop and on the model, bench step
 # =============================================================================
 import concurrent.futures
+import os
 
 from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, mismatch, operating, transistor, waves
 
@@ -38,9 +39,18 @@ def model_response(corner, fit, step=STEP, edges=EDGES):
     return shift[:edges] - 1, sum(cpu for _, cpu in logs.values())
 
 
+# The sign-off run takes the step at tt alone: at every corner the step runs
+# would take it past its 120 minutes on 8 cores (design notes, section 9).
+# make step-corners runs ss and ff through PHORX_STEP_CORNERS.
+SIGNOFF_CORNERS = ("tt",)
+
+
 def main():
     corner = deck.corner_from_env()
     deck.NICE = 4
+    if corner.name not in SIGNOFF_CORNERS and not os.environ.get("PHORX_STEP_CORNERS"):
+        raise deck.RunError(f"the step bench is not run at {corner.name} in the sign-off run, which would pass its "
+                            "time limit with it; make step-corners runs it")
     started = deck.cpu_seconds()
     seed = bench_loop.mismatch_seed(corner)
     fit = blocks.fit_loop(corner, [RATIO])[RATIO]

@@ -97,6 +97,7 @@ ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
+| `make step-corners` | runs the step bench at ss and ff, which the sign-off run leaves out for its time |
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
 `signoff run` on every configuration in `signoff/`, and prints
