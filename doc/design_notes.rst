@@ -620,15 +620,11 @@ The loop bench at tt with the old reference locked under the slope test
 9. Bench CPU time
 =================
 
-The following table gives the CPU minutes of each bench at each corner. The
-osc and spacing rows come from the CI run of revision 4bde232, with every
-bench of the three corners sharing 8 cores, and so do the model row's first
-figures; the model bench then read its bands from eight runs of a band each.
-Its second figures come from one hand run at ss with the band sweep (section
-8), alone on the machine. The loop and step rows come from hand runs of this
-revision's benches at tt with up to 14 runs sharing the 8 cores (section 10),
-the loop's before its start was mended. Every transistor bench runs at a 1 ps
-maximum step.
+The following table gives the CPU minutes of each bench at each corner from
+the sign-off run of revision c43d7b8, with every bench of the three corners
+sharing 8 cores (the osc bench at ff was stopped by its time limit there, and
+its figure is from the CI run of revision 4bde232). Every transistor bench
+runs at a 1 ps maximum step.
 
 .. list-table::
    :header-rows: 1
@@ -640,29 +636,29 @@ maximum step.
      - ff
    * - osc
      - 2
-     - 46.4
-     - 41.8
-     - 49.1
+     - 47.7
+     - 43.1
+     - 49.1 (4bde232)
    * - spacing
      - 3
-     - 16.9
-     - 15.8
-     - 18.8
-   * - model (eight band runs, then the band sweep)
+     - 17.3
+     - 15.6
+     - 17.7
+   * - model, with the band sweep
      - 4
-     - 28.8
-     - 25.2, then 13.8
-     - 28.1
+     - 21.4
+     - 19.0
+     - 20.8
    * - loop (settling run, transistor run, whole bench)
-     - 2
-     - 27.0, 47.0, 97.9
-     - not run to the end
-     - not run to the end
+     - 3
+     - 28.6, 44.8, 90.8
+     - 25.6, 41.9, 83.8
+     - 28.3, 47.5, 93.9
    * - step (transistor run, whole bench)
      - 2
-     - 46.0, 72.8
-     - not run to the end
-     - not run to the end
+     - 46.0, 66.6
+     - not in the sign-off run
+     - not in the sign-off run
 
 The whole loop costs about 29 CPU seconds a nanosecond at 1 ps under that
 load, twice the 15 that the plan assumed, and the settling run with its 288
@@ -680,7 +676,10 @@ ff). Bench loop's runs keep the normal scheduling weight and the others give
 way to its chain (bench step at nice 4, the rest at nice 10). The
 ngspice KLU solver was tried on the band sweep (212 against 226 CPU seconds,
 same frequencies to five digits) and on the settling run (no gain), and is
-not used.
+not used. The sign-off run of revision c43d7b8 took 85.7 minutes of wall time
+(586 CPU minutes); in it the osc bench at ff, at nice 10 behind the loop
+bench, passed its 60-minute limit, which is now 110 minutes (model and
+spacing 80).
 
 10. Transistor loop by two runs
 ===============================
@@ -796,3 +795,48 @@ Bench ``pfd_offset.sp`` now reads the PFD's pulse widths on the flip-flop
 outputs rq and fq, which up and dn follow through their skewed drivers: at tt
 UP lasts 46.5 ps and DN 47.4 ps at zero offset, and the reset pulse is
 47.0 ps (hand run, schematic); at ss 62.5, 63.3 and 62.9 ps.
+
+The following table gives the transistor runs with the mended start, from the
+sign-off run of revision c43d7b8 (bench loop, schematic, worst seed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first offset, last offset
+     - slope, last 15 of 22
+     - locked
+     - static phase error
+     - spur
+     - power
+   * - tt
+     - 7.74, 9.29 ps
+     - 0.085 ps a cycle
+     - 1
+     - 8.81 ps
+     - -48.4 dBc
+     - 9.01 mW
+   * - ss
+     - 24.75, 18.40 ps
+     - 0.130 ps a cycle
+     - 0
+     - 17.19 ps
+     - -56.2 dBc
+     - 7.58 mW
+   * - ff
+     - -3.03 ps, see the bench log
+     - 0.157 ps a cycle
+     - 0
+     - 1.66 ps
+     - -46.7 dBc
+     - 11.64 mW
+
+The transistor loop's own lock offset is not the settling run's: at tt the
+run started 1.5 ps beyond the settled 5.57 ps and climbed to 9.29 ps, so the
+start was about 4 ps short of the transistor loop's lock and the 1.5 ps
+displacement was lost in that (``correction_ok`` 0 at tt and ff, 1 at ss).
+Lock holds at tt only, with the slope near its limit; at ss and ff the runs
+are still settling, and their static phase errors are read from runs that
+have not passed the slope test. Bench step in the same run gave 5.96 % and
+14.98 % at tt, its first sample -0.983 of the step, the transistor loop
+overshooting to 0.237 of the step against the model's 0.132.

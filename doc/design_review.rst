@@ -288,8 +288,9 @@ status.
      - rows lock_all, lock_settled, static_phase_error from bench loop, now
        built on the two runs (design notes, section 10). The settling runs
        pass the slope test at every corner (hand runs); the transistor run
-       with its mended start is first run in this revision's sign-off run,
-       and the rows stay pending until it is read.
+       with its mended start locks at tt only (0.085, 0.130, 0.157 ps a
+       cycle at tt, ss, ff, sign-off run of c43d7b8), and lock_all and
+       lock_settled stay pending.
    * - DR-24
      - The transistor runs in one bench cost 50 to 57 CPU minutes a corner,
        beyond the CI aim.
@@ -299,7 +300,8 @@ status.
      - CI wall time and the CPU table of the design notes, which now holds
        the loop and step benches at tt (hand runs): at 1 ps the whole loop
        costs about 29 CPU s a nanosecond, twice the plan's figure, so the
-       60-minute aim is not met (pending ci_time).
+       60-minute aim is not met: 85.7 minutes with the step bench at tt
+       alone (sign-off run of c43d7b8, pending ci_time).
    * - DR-25
      - The loop repairs did not fit one piece of work, and a bundled attempt
        landed nothing.

@@ -441,3 +441,15 @@ runs on the schematic of the benches named.
        point, the rest from the switching.
      - Not mended: halving the drivers' skew made it worse (17.2 ps). Row
        static_phase_error stays pending.
+   * - With the mended start the transistor runs still settle: 0.085 ps a
+       cycle at tt, 0.130 at ss, 0.157 at ff (sign-off run of c43d7b8).
+     - The settling run's settled offset lies about 4 ps off the transistor
+       loop's own lock offset (tt: 5.57 ps settled, transistor run climbing
+       from 7.74 to 9.29 ps), so the transistor run does not start in lock.
+     - Not mended: the start offset must come from the transistor loop
+       itself, or the run must be longer (rows lock_all and lock_settled
+       pending).
+   * - The osc bench at ff passed its 60-minute limit in the sign-off run.
+     - At nice 10 it gives way to the three loop benches for most of the run.
+     - Its limit is 110 minutes, model and spacing 80 (not yet run again).
+

@@ -44,13 +44,13 @@ built stand in `signoff/pending` with their reason.
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | phase_spacing | at most 2.0 ps | 3.46 ps at tt, 4.83 ps at ss, 3.83 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 (earlier single-run loop bench, CI of revision 4bde232); the two-run bench's transistor run with the mended start is first run in this revision's sign-off run | loop bench, tt, schematic | met before |
-| lock_all | locked at every corner | settling runs settle at tt, ss, ff; transistor runs with the mended start first run in this revision's sign-off run | loop bench (two runs), tt ss ff, schematic and fitted oscillator | pending |
-| lock_settled | at most 0.1 ps a cycle | settling runs 0.028 (tt), 0.039 (ss), 0.012 (ff) ps a cycle; the row reads the transistor run | loop bench, settling run (fitted oscillator), hand runs | pending |
-| static_phase_error | at most 20 ps | settling runs 5.57 ps (tt), 22.40 ps (ss), -5.07 ps (ff), worst of 8 seeds | loop bench, settling run (fitted oscillator), hand runs | pending (ss) |
-| ref_spur | at most -32 dBc | -42.5 dBc at tt (first transistor run, not in lock) | loop bench, tt, schematic, hand run | pending |
-| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run (first run, not in lock), schematic, hand run | met |
-| model_agreement, model_agreement_relative | at most 20 % | 20.1 % and 39.8 % at tt (first step run, started 2.4 MHz off lock) | step bench, tt, schematic against the model, hand run | pending |
+| lock_tt | locked | 1 (slope 0.085 ps a cycle) | loop bench, tt, transistor run, schematic, sign-off run of c43d7b8 | met |
+| lock_all | locked at every corner | 1 at tt, 0 at ss and ff | loop bench, tt ss ff, transistor run, schematic, sign-off run of c43d7b8 | pending |
+| lock_settled | at most 0.1 ps a cycle | 0.085 (tt), 0.130 (ss), 0.157 (ff) | loop bench, transistor run, schematic, sign-off run of c43d7b8 | pending |
+| static_phase_error | at most 20 ps | 8.81 ps (tt), 17.19 ps (ss), 1.66 ps (ff), worst mismatch seed; at ss and ff read from runs that have not passed the slope test | loop bench, transistor run, schematic, sign-off run of c43d7b8 | met, ss and ff not settled |
+| ref_spur | at most -32 dBc | -48.4 (tt), -56.2 (ss), -46.7 (ff) dBc | loop bench, transistor run, schematic, sign-off run of c43d7b8 | met |
+| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic, sign-off run of c43d7b8 | met |
+| model_agreement, model_agreement_relative | at most 20 % | 5.96 % and 14.98 % at tt; ss and ff not run | step bench, tt, schematic against the model, sign-off run of c43d7b8 | pending (ss, ff) |
 | bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.28 MHz (ss, N = 18) to 11.12 MHz (ff, N = 18) | model bench, tt ss ff, model fitted to the schematic | met |
 | phase_margin | at least 55 deg | 70.6 deg (ff, N = 16) | model bench, tt ss ff, model fitted to the schematic | met |
 | lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
@@ -73,8 +73,8 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
-| CPU time a corner | osc 42 to 49, spacing 16 to 19, model 25 to 29 (13.8 at ss with the band sweep, hand run) minutes; loop 97.9 and step 72.8 minutes at tt (hand runs) | `.ci/run` of revision 4bde232 and hand runs, 8 cores shared |
-| whole sign-off run | 68 minutes of wall time on 8 cores before the loop and step benches were rebuilt; about 80 minutes or more with them (design notes, section 9) | `.ci/run` in a fresh clone of revision 4bde232 |
+| CPU time a corner | loop 90.8 (tt), 83.8 (ss), 93.9 (ff); step 66.6 (tt) minutes; osc, spacing and model as in the design notes | `.ci/run` of c43d7b8, 8 cores shared |
+| whole sign-off run | 85.7 minutes of wall time on 8 cores (586 CPU minutes), step bench at tt alone; that run failed on the osc bench's 60-minute limit at ff, since raised | `.ci/run` in a fresh clone of c43d7b8 |
 
 The two plots below are drawn by `sim/plots.py` (`make plots`) from the
 outputs of an earlier sign-off run, and are committed as generated files.
