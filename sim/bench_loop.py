@@ -146,7 +146,7 @@ def main():
     mismatch.apply(settle_folder, seed)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settle_job = pool.submit(deck.ngspice, settle_folder, 90)
-        vstart, timing, _ = transistor.start_point(corner, point, RATIO, seed)
+        vstart, timing, _ = transistor.start_point(corner, point, seed)
         settle_log, cpu_settle = settle_job.result()
     settled = read_settle(corner, waves.read_wrdata(settle_folder / "settle.txt"))
 

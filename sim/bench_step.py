@@ -61,7 +61,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         pump_job = pool.submit(mismatch.pump_seeds, corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO],
                                seeds=[seed], workers=1, tag="pumpseed")
-        vstart, timing, _ = transistor.start_point(corner, point, RATIO, seed)
+        vstart, timing, _ = transistor.start_point(corner, point, seed)
         offsets, draws, _ = pump_job.result()
     locked_offset = offsets[seed]
 

@@ -55,7 +55,7 @@ def local_frequency(corner, data, end, window=LOCAL_WINDOW):
     return periods / (edges[-1] - edges[0]), float(np.mean(data["xpll.vctrl"][inside]))
 
 
-def timing_run(corner, point, vstart, ratio, tag, seed=None):
+def timing_run(corner, point, vstart, tag, seed=None):
     """With the PFD held: fb's first settled rising edge, vctrl and the ring frequency where the loop run's
     hold would end, and the delay from a reference pulse's start to its buffered edge."""
     point = dataclasses.replace(point, vctrl=vstart)
@@ -109,13 +109,13 @@ def interpolate(low, high, start_low, start_high, locked):
     return start, timing
 
 
-def start_point(corner, point, ratio, seed=None):
+def start_point(corner, point, seed=None):
     """The start vctrl whose level at the end of hold is the fitted lock point (point.vctrl), and the timing
     of a run from it, from two timing runs side by side that bracket it, and the lower of the two."""
     locked = point.vctrl
     starts = (locked - BRACKET, locked + BRACKET)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(lambda pair: timing_run(corner, point, pair[0], ratio, pair[1], seed),
+        low, high = pool.map(lambda pair: timing_run(corner, point, pair[0], pair[1], seed),
                              zip(starts, ("timing_low", "timing_high")))
     start, timing = interpolate(low, high, *starts, locked)
     return start, timing, low
