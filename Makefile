@@ -5,9 +5,10 @@ PYTHON   ?= /usr/bin/python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/pll.toml
 CORNER   ?= tt
+STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-corners
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check
 
 all: build
 
@@ -69,8 +70,6 @@ ratios: build
 	  PHORX_RATIO=$$ratio $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/ratios/n$$ratio; \
 	done
 
-# the step bench at ss and ff, which the sign-off run leaves out for its time
-step-corners: build
-	for corner in ss ff; do \
-	  PHORX_STEP_CORNERS=1 $(SIGNOFF) sim $(CONFIG) step --corner $$corner --out build/step/$$corner; \
-	done
+# a bench at 1 ps beside its own step, for the step table of the design notes
+step-check: build
+	PHORX_MAX_STEP_PS=$(STEP_PS) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/step$(STEP_PS)/$(BENCH)/$(CORNER)

@@ -3,6 +3,7 @@
 * band_sweep.sp  Oscillator frequency in each band in turn at one vctrl
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -61,7 +62,7 @@ cl23 ph23 0 10f
 * The run starts from zero with the supplies ramped, because the TSPC and PFD
 * nodes have no unique operating point. The slow nodes start where they settle.
 .include initial.spice
-.tran 1p {tstop} 0 1p uic
+.tran 1p {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -3,6 +3,7 @@
 * bias_hold.sp  Hold preset, start-up and minimum-current clamp
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 
 .param bit0=1 bit1=1 bit2=0
@@ -41,7 +42,7 @@ x12   vddb 0 o12p o12n cs12 vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vddb 0 cell
 * Cold start: supply ramps in 2 ns, loop capacitor empty, tail bias at zero.
 .ic v(vctrl)=0 v(vbn)=0
 .options method=trap
-.tran 1p 400n 0 1p uic
+.tran 1p 400n 0 {tmax} uic
 
 * hold high until 300 ns, then released, leakage taken after the release step
 .meas tran vctrl_preset find v(vctrl) at=290n

@@ -3,6 +3,7 @@
 * bias_noise.sp  vbp impedance and output noise at one vctrl
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 
 .param vtune=0.35

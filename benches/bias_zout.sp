@@ -3,6 +3,7 @@
 * bias_zout.sp  Output impedance of the vbp buffer, TRO held
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 

@@ -3,6 +3,7 @@ c2c converter testbench
 * c2c_char.sp  Converter delay, duty, edges, power and input load
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * ring stand-in
@@ -48,7 +49,7 @@ foreach m 3500 4000 4500
   reset
   let per = 1e-6/$m
   let tstop = 12*per
-  tran 0.5p $&tstop 0 0.5p
+  tran 0.5p $&tstop 0 $&tmax
   let vs = v(vdd)[10]
   let vhalf = vs/2
   let vlow = 0.1*vs

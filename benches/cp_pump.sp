@@ -3,6 +3,7 @@ Charge pump bench
 * cp_pump.sp  Pump currents, matching, locked charge and leakage
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -105,7 +106,7 @@ foreach level 0 1 2
   end
   alterparam level = $level
   reset
-  tran 1p 26n 0 1p
+  tran 1p 26n 0 $&tmax
 
   * sentinels, since a failed measure keeps an old value
   let vlevel = 1e30

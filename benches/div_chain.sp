@@ -1,5 +1,6 @@
 Divide-by-2 and 7/8/9 counter chain testbench
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * =============================================================================
@@ -49,7 +50,7 @@ Xn16  s4 s0_r8 s1_r8 q_n16 fb_n16 vddd vddc vdd 0 chain
 * Analysis
 * =============================================================================
 .control
-tran 0.5p 14n 0 1p
+tran 0.5p 14n 0 $&tmax
 meas tran vsup find v(vdd) at=1n
 let vh = vsup/2
 

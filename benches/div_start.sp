@@ -1,5 +1,6 @@
 7/8/9 counter start from forced states testbench
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * =============================================================================
@@ -102,7 +103,7 @@ Nl9_3n fbl9_3 fb9_3 0 0 nmos_lvt l=20n nfin=3
 * Analysis
 * =============================================================================
 .control
-tran 0.5p 11n 0 1p uic
+tran 0.5p 11n 0 $&tmax uic
 meas tran a7_0 when v(fb7_0)=0.35 rise=1 from=2.9n
 meas tran b7_0 when v(fb7_0)=0.35 rise=2 from=2.9n
 let start_ratio_7_state_11000 = (b7_0-a7_0)/0.4n

@@ -6,11 +6,12 @@
 * option wins, so the seed comes ahead of the header and its own seed line.
 .include seed.spice
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
 * run settings, overridden by params.spice
-.param fref=250e6 tref=20n thold=19n tstop=180n tstep=1p vstart=0.35 jump=0 tjump=1
+.param fref=250e6 tref=20n thold=19n tstop=180n vstart=0.35 jump=0 tjump=1
 .param band0=1 band1=1 band2=0 sel0=1 sel1=0
 .include params.spice
 
@@ -98,7 +99,7 @@ cl23 ph23 0 10f
 * nodes have no unique operating point. The slow nodes start where they settle.
 .include initial.spice
 .ic v(xpll.vctrl)={vstart}
-.tran {tstep} {tstop} uic
+.tran 1p {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

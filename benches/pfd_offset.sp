@@ -1,5 +1,6 @@
 PFD offset, hold and lock window testbench
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * =============================================================================
@@ -84,7 +85,7 @@ Xd_hb sref sfb_z hold_b win_hb vdd vdd 0 dut
 * Analysis
 * =============================================================================
 .control
-tran 0.5p 6n 0 1p
+tran 0.5p 6n 0 $&tmax
 meas tran vsup find v(vdd) at=0.5n
 let vh = vsup/2
 

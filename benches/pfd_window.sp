@@ -1,5 +1,6 @@
 PFD lock window threshold testbench
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * =============================================================================
@@ -62,7 +63,7 @@ Xd70   sref sfb70  low win70  vdd 0 dut
 * Analysis
 * =============================================================================
 .control
-tran 0.5p 1.6n 0 1p
+tran 0.5p 1.6n 0 $&tmax
 meas tran vsup find v(vdd) at=0.5n
 meas tran vw20 find v(win20) at=1.55n
 meas tran vw25 find v(win25) at=1.55n

@@ -6,6 +6,7 @@
 * option wins, so the seed comes ahead of the header and its own seed line.
 .include seed.spice
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -86,7 +87,7 @@ vctrl vctrl 0 {vloop}
 * nodes have no unique operating point. The window-centre divider of the bias
 * block settles in 100 ns, so it starts settled.
 .ic v(xbias.vmid)={vdd/2}
-.tran 1p 37n 0 1p uic
+.tran 1p 37n 0 {tmax} uic
 
 .control
 run

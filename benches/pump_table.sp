@@ -3,6 +3,7 @@
 * pump_table.sp  Pump currents over the output window at one bias
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 

@@ -3,6 +3,7 @@
 * ring_tune.sp  Single-ring frequency and bias at one tuning point
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 
 .param vtune=0.35
@@ -53,7 +54,7 @@ xl8   b4 0 c2cload
 .options method=trap
 
 .control
-tran 1p 6.5n 0 1p
+tran 1p 6.5n 0 $&tmax
 
 * four periods after 2.5 ns of settling
 meas tran t_first when v(a1)=v(b1) rise=1 from=2.5n

@@ -6,6 +6,7 @@
 * option wins, so the seed comes ahead of the header and its own seed line.
 .include seed.spice
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -99,7 +100,7 @@ Nln2  0   bn2 0   0   nmos_lvt l=40n nfin=288   $ band unit 4 tails
 * The pair reads vctrl and vbp and draws no current from them. Until tfree it
 * runs at its vctrl frequency, while the bias comes up with the supply.
 Nosc     vctrl vbp x y  vco
-.model vco osc f0={f0} vc0={vc0} kc1={kc1} kc2={kc2} vbp0={vbp0} gbuf={gbuf} kbp={kbp} hstep=1p tfree={tfree}
+.model vco osc f0={f0} vc0={vc0} kc1={kc1} kc2={kc2} vbp0={vbp0} gbuf={gbuf} kbp={kbp} hstep={tmax} tfree={tfree}
 
 * the divider's count: its fbd edge follows the chosen rising zero of x by tdiv
 Aslice  [x]    [xd]    divider_slicer
@@ -112,7 +113,7 @@ Acount  xd     fbd     divider_count
 * have no unique operating point. The slow nodes start where they settle.
 .include initial.spice
 .ic v(vctrl)={vstart} v(x)={x0} v(y)={y0}
-.tran 1p {tstop} 0 1p uic
+.tran 1p {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 * skew.sp  Ring-to-ring phase error per tail skew
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -66,7 +67,7 @@ cl23 ph23 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) @n.xcore.xtro.x10.ntl[ids] @n.xcore.xtro.x10.ntl0[ids] @n.xcore.xtro.x10.ntl1[ids] @n.xcore.xtro.x10.ntl2[ids]
-tran 1p 5n 0 1p uic
+tran 1p 5n 0 $&tmax uic
 wrdata skew_nominal.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) @n.xcore.xtro.x10.ntl[ids] @n.xcore.xtro.x10.ntl0[ids] @n.xcore.xtro.x10.ntl1[ids] @n.xcore.xtro.x10.ntl2[ids]
 
 * ring 1 tails, 1.5 mV of threshold on every tail device
@@ -86,7 +87,7 @@ alter @n.xcore.xtro.x13.ntl[delvtrand] = 1.5m
 alter @n.xcore.xtro.x13.ntl0[delvtrand] = 1.5m
 alter @n.xcore.xtro.x13.ntl1[delvtrand] = 1.5m
 alter @n.xcore.xtro.x13.ntl2[delvtrand] = 1.5m
-tran 1p 5n 0 1p uic
+tran 1p 5n 0 $&tmax uic
 wrdata skew_shifted.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) @n.xcore.xtro.x10.ntl[ids] @n.xcore.xtro.x10.ntl0[ids] @n.xcore.xtro.x10.ntl1[ids] @n.xcore.xtro.x10.ntl2[ids]
 echo PHORX_RUN_COMPLETE
 .endc

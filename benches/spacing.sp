@@ -6,6 +6,7 @@
 * option wins, so the seed comes ahead of the header and its own seed line.
 .include seed.spice
 .include header.spice
+.include step.spice
 .include cells.spice
 .include parents.spice
 
@@ -65,7 +66,7 @@ cl23 ph23 0 10f
 * The run starts from zero with the supplies ramped, because the TSPC nodes
 * have no unique operating point. The slow nodes start where they settle.
 .include initial.spice
-.tran 1p {tstop} 0 1p uic
+.tran 1p {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

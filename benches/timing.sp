@@ -3,6 +3,7 @@
 * timing.sp  Detector and divider delays for the loop model
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 
 * run settings, overridden by params.spice
@@ -61,7 +62,7 @@ Nlfb  0    cfb  0    0   nmos_lvt l=20n nfin=6
 vc1   c1top 0 pwl(0 0 {tstop} {tstop*1e7})
 xc1   c1top 0 loopcap
 
-.tran 1p {tstop} 0 1p uic
+.tran 1p {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale

@@ -2,6 +2,7 @@
 * tro_osc.sp  Triple-ring release, order and phase spacing
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include $ROOT/circuits/tro.sp
 
@@ -152,7 +153,7 @@ while n < 14
 end
 echo "vbn_v = $&mid"
 
-tran 1p 1e-08 0 1p
+tran 1p 1e-08 0 $&tmax
 let tend = time[length(time)-1]
 if tend < 9.99e-09
   echo "run_complete = 0"

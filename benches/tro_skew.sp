@@ -2,6 +2,7 @@
 * tro_skew.sp  Triple-ring phase error against tail skew
 * =============================================================================
 .include header.spice
+.include step.spice
 .include cells.spice
 .include $ROOT/circuits/tro.sp
 
@@ -152,7 +153,7 @@ while n < 14
 end
 echo "vbn_v = $&mid"
 
-tran 1p 1e-08 0 1p
+tran 1p 1e-08 0 $&tmax
 let tend = time[length(time)-1]
 if tend < 9.99e-09
   echo "run_complete = 0"
@@ -319,7 +320,7 @@ alter @n.xtro.x12.ntl[delvtrand] = 1m
 alter @n.xtro.x12.ntl2[delvtrand] = 1m
 alter @n.xtro.x13.ntl[delvtrand] = 1m
 alter @n.xtro.x13.ntl2[delvtrand] = 1m
-tran 1p 1e-08 0 1p
+tran 1p 1e-08 0 $&tmax
 let tend = time[length(time)-1]
 if tend < 9.99e-09
   echo "run_complete = 0"

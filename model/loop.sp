@@ -41,10 +41,10 @@ phorxclock loop model, fitted blocks from a reference phase step
 
 * run
 .param vstart = {vc0}
-.param tmax   = 1p
 .param tprint = 5p
 .param tstop  = 1.1u
 
+.include step.spice
 .include params.spice
 .include tables.spice
 

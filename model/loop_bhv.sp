@@ -4,6 +4,7 @@ phorxclock behavioural loop, N = 16, 40 ps phase step
 * ==============================================================================
 
 .include header.spice
+.include step.spice
 .include $ROOT/model/bhv/pfd.sp
 .include $ROOT/model/bhv/cp.sp
 .include $ROOT/model/bhv/loopcap.sp
@@ -145,7 +146,7 @@ Cload23 ph23  vss  10f
 set wr_singlescale
 set wr_vecnames
 save ref fb ph0 win xpll.vctrl xpll.vbp xpll.up xpll.dn
-tran 1p 168n 0 1p
+tran 1p 168n 0 $&tmax
 wrdata loop_bhv.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp)
 
 * fb minus ref for each reference edge after hold

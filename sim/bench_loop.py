@@ -108,6 +108,19 @@ def correction(offsets, settled, displace=DISPLACE, cycles=CORRECTION_CYCLES):
 
 
 # =============================================================================
+# Figures read only from a settled run
+# =============================================================================
+
+def settled_figures(locked, static_error, spur, power):
+    """[(name, value)] of the figures that a locked transistor run gives; unlocked, each value is None
+    and an unsettled_ figure carries the reading."""
+    figures = [("static_phase_error_ps", static_error * 1e12), ("ref_spur_dbc", spur), ("power_mw", power * 1e3)]
+    if locked:
+        return figures
+    return [(name, None) for name, _ in figures] + [(f"unsettled_{name}", value) for name, value in figures]
+
+
+# =============================================================================
 # Bench
 # =============================================================================
 
@@ -129,6 +142,7 @@ def seed_search(corner, fit):
 
 def main():
     corner = deck.corner_from_env()
+    deck.use_step("loop")
     deck.NICE = 0
     started = deck.cpu_seconds()
     if RATIO not in blocks.SELECTS:
@@ -195,11 +209,13 @@ def main():
     deck.figure("count_ok", int(count_ok))
     deck.figure("locked", int(locked and count_ok))
     deck.figure("offset_slope_ps_per_cycle", abs(slope) * 1e12)
-    deck.figure("static_phase_error_ps", static_error * 1e12)
     deck.figure("kbp_ghz_per_v", fit.kbp / 1e9)
     deck.figure("ripple_vbp_mv", ripple * 1e3)
-    deck.figure("ref_spur_dbc", spur)
-    deck.figure("power_mw", power * 1e3)
+    for name, value in settled_figures(locked and count_ok, static_error, spur, power):
+        if value is None:
+            print(f"# {name}: not printed, the transistor run has not passed the lock test")
+        else:
+            deck.figure(name, value)
     for index, table, volts in ((1, fit.pump1, vstart), (2, fit.pump2, point.vbp)):
         # the PFD's dn makes the pumps source current, its up makes them sink it
         source, sink = table.at(volts)
@@ -207,6 +223,7 @@ def main():
         deck.figure(f"pump{index}_up_ua", sink * 1e6)
     deck.figure("cpu_minutes_settle", cpu_settle / 60)
     deck.figure("cpu_minutes_loop", run.cpu / 60)
+    deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

@@ -14,7 +14,6 @@ SPAN = blocks.SPAN
 STEP = 40e-12
 T_STEP = 60e-9
 AFTER_STEP = 1.0e-6
-T_MAX = 1e-12
 OSDI = blocks.OSDI
 BLOCKS = ("detector", "divider", "pumps", "vbp")
 
@@ -30,9 +29,9 @@ def prepare_model(corner, fit, tag, step=STEP, t_step=T_STEP, after=AFTER_STEP):
     if not OSDI.exists():
         raise deck.RunError(f"{OSDI} is missing: build it with make model")
     shutil.copy(OSDI, folder / "osc.osdi")
-    run = {"step": f"{step:.4e}", "tstep": f"{t_step:.4e}", "tstop": f"{t_step + after:.4e}",
-           "tmax": f"{T_MAX:.3e}"}
+    run = {"step": f"{step:.4e}", "tstep": f"{t_step:.4e}", "tstop": f"{t_step + after:.4e}"}
     (folder / "params.spice").write_text(fit.params_text() + deck.param_text(run))
+    (folder / "step.spice").write_text(deck.step_text())
     (folder / "tables.spice").write_text(loopmodel.tables_text(fit.pump1, fit.pump2))
     (folder / "blocks.spice").write_text("".join(f'.include "{deck.ROOT / "model" / name}.sp"\n'
                                                  for name in BLOCKS))
@@ -98,6 +97,7 @@ def model_response(corner, fit, folder, still_folder, cpu):
 
 def main():
     corner = deck.corner_from_env()
+    deck.use_step("model")
     started = deck.cpu_seconds()
 
     fits = blocks.fit_loop(corner, RATIOS)
@@ -140,6 +140,7 @@ def main():
     deck.figure("bandwidth_max_mhz", max(bandwidths))
     deck.figure("phase_margin_deg", min(response.margin for response in responses.values()))
     deck.figure("model_cpu_s_per_us", max(response.cpu / response.simulated * 1e-6 for response in responses.values()))
+    deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

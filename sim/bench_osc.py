@@ -69,6 +69,7 @@ def run_parallel(calls, workers=2):
 
 def main():
     corner = deck.corner_from_env()
+    deck.use_step("osc")
     started = deck.cpu_seconds()
     low, high = operating.window(corner)
     preset = (low + high) / 2
@@ -172,6 +173,7 @@ def main():
         deck.figure("vbp_zout_100mhz_kohm", zout_high / 1e3)
     deck.figure("ring_skew_ps_per_pct", sensitivity * 1e12)
     deck.figure("ring_skew_applied_pct", skew_pct)
+    deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
     if unsettled:
         raise deck.RunError("frequency or vbp still moving at the end of: " + ", ".join(unsettled))

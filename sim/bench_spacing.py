@@ -161,6 +161,7 @@ def run_seeds(corner, point, blocks=None, tag="seed"):
 
 def main():
     corner = deck.corner_from_env()
+    deck.use_step("spacing")
     started = deck.cpu_seconds()
     point, _ = find_point(corner)
     results, _ = run_seeds(corner, point)
@@ -185,6 +186,7 @@ def main():
             deck.figure(f"seed{seed}_dvt_{key}_mv", value * 1e3)
     deck.figure("worst_seed", worst)
     deck.figure("worst_error_ps", results[worst]["worst"] * 1e12)
+    deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

@@ -2,7 +2,6 @@
 # bench_step.py  Phase step on the transistor loop and on the model, bench step
 # =============================================================================
 import concurrent.futures
-import os
 
 from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, mismatch, operating, transistor, waves
 
@@ -39,18 +38,10 @@ def model_response(corner, fit, step=STEP, edges=EDGES):
     return shift[:edges] - 1, sum(cpu for _, cpu in logs.values())
 
 
-# The sign-off run takes the step at tt alone: at every corner the step runs
-# would take it past its 120 minutes on 8 cores (design notes, section 9).
-# make step-corners runs ss and ff through PHORX_STEP_CORNERS.
-SIGNOFF_CORNERS = ("tt",)
-
-
 def main():
     corner = deck.corner_from_env()
+    deck.use_step("step")
     deck.NICE = 4
-    if corner.name not in SIGNOFF_CORNERS and not os.environ.get("PHORX_STEP_CORNERS"):
-        raise deck.RunError(f"the step bench is not run at {corner.name} in the sign-off run, which would pass its "
-                            "time limit with it; make step-corners runs it")
     started = deck.cpu_seconds()
     seed = bench_loop.mismatch_seed(corner)
     fit = blocks.fit_loop(corner, [RATIO])[RATIO]
@@ -88,8 +79,11 @@ def main():
     deck.figure("count_ok", int(all(count == RATIO for count in run.counts)))
     deck.figure("model_error_pct", error)
     deck.figure("model_error_rel_pct", relative)
+    deck.figure("overshoot_transistor_steps", measure.overshoot(measured))
+    deck.figure("overshoot_model_steps", measure.overshoot(modelled))
     deck.figure("cpu_minutes_model", cpu_model / 60)
     deck.figure("cpu_minutes_step", run.cpu / 60)
+    deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

@@ -52,6 +52,43 @@ def corner_from_env():
                   Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]), float(env.get("PHORX_WIRE_SCALE", "1")))
 
 
+# =============================================================================
+# Maximum time step
+# =============================================================================
+# Every run of a bench takes its bench's step, so a run that sets another's
+# start sees the same discretisation. The kit rings past the rails above 2 ps
+# at ff and -40 C. The design notes (section 11) compare each bench at its
+# step with 1 ps at every corner. PHORX_MAX_STEP_PS runs a bench at another
+# step for that comparison (make step-check).
+STEPS = {"osc": 1e-12, "spacing": 1e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12}
+HAND_STEP = 1e-12
+STEP = HAND_STEP
+
+
+def use_step(bench):
+    """Set the maximum step of every later run to the bench's own, or to PHORX_MAX_STEP_PS."""
+    global STEP
+    if bench not in STEPS:
+        raise RunError(f"no time step is set for bench {bench}")
+    override = os.environ.get("PHORX_MAX_STEP_PS")
+    if override:
+        try:
+            STEP = float(override) * 1e-12
+        except ValueError:
+            raise RunError(f"PHORX_MAX_STEP_PS is not a number: {override!r}") from None
+        if not 0.1e-12 <= STEP <= 2e-12:
+            raise RunError(f"PHORX_MAX_STEP_PS must lie from 0.1 to 2 ps, not {override}")
+    else:
+        STEP = STEPS[bench]
+    return STEP
+
+
+def step_text(step=None):
+    """step.spice: the maximum step as a netlist parameter and as a control vector."""
+    value = f"{(STEP if step is None else step) * 1e12:.6g}p"
+    return f".param tmax={value}\n.csparam tmax={value}\n"
+
+
 def param_text(params):
     return "".join(f".param {name}={value}\n" for name, value in params.items())
 
@@ -81,6 +118,7 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     (folder / "cells.spice").write_text(cells)
     (folder / "parents.spice").write_text("".join(f'.include "{path}"\n' for path in parents))
     (folder / "params.spice").write_text(param_text(params or {}))
+    (folder / "step.spice").write_text(step_text())
     # decks that take mismatch include seed.spice first; without draws it holds no seed
     (folder / "seed.spice").write_text("* no mismatch drawn\n")
 

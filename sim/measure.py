@@ -230,6 +230,17 @@ def rms_relative_pct(a, b):
     return 100 * np.sqrt(np.mean((a - b) ** 2)) / np.sqrt(np.mean(b ** 2))
 
 
+def overshoot(response):
+    """Overshoot of a phase-error response in steps: it starts near -1 and settles to 0, so the
+    overshoot is its largest value above 0, and 0 when it stays below."""
+    response = _array(response, "response")
+    if response.size < 2:
+        raise MeasureError("an overshoot needs at least two samples")
+    if response[0] >= 0:
+        raise MeasureError(f"the response starts at {response[0]:+.3f} of the step, not below zero")
+    return float(max(0.0, np.max(response)))
+
+
 def average_power(t, i_supply, vdd, t_start, t_stop):
     """Mean of vdd times the supply current magnitude over the window, W."""
     t, current = _signal(t, i_supply)

@@ -74,7 +74,5 @@ def find(corner, target, centres):
 
 
 def loop_params(corner, point, ref_delay, stop, hold_end):
-    # the kit needs a 1 ps maximum step (a 3 ps step rings past the rails at ff and -40 C)
-    step = "1p"
     return band_params(point.band) | {"vstart": f"{point.vctrl:.5f}", "tref": f"{ref_delay:.6e}",
-                                      "thold": f"{hold_end:.6e}", "tstop": f"{stop:.6e}", "tstep": step}
+                                      "thold": f"{hold_end:.6e}", "tstop": f"{stop:.6e}"}

@@ -232,3 +232,21 @@ def test_local_frequency_known_answer():
     assert vctrl == pytest.approx(0.342)
     with pytest.raises(MeasureError):
         transistor.local_frequency(CORNER, data, 0.4e-9)
+
+
+# =============================================================================
+# Figures read only from a settled run
+# =============================================================================
+
+def test_settled_figures_when_locked():
+    figures = dict(bench_loop.settled_figures(True, 8.5e-12, -45.0, 9e-3))
+    assert figures == pytest.approx({"static_phase_error_ps": 8.5, "ref_spur_dbc": -45.0, "power_mw": 9.0})
+
+
+def test_unsettled_run_prints_no_figure():
+    figures = dict(bench_loop.settled_figures(False, 17.2e-12, -56.0, 7.6e-3))
+    assert figures["static_phase_error_ps"] is None
+    assert figures["ref_spur_dbc"] is None
+    assert figures["power_mw"] is None
+    assert figures["unsettled_static_phase_error_ps"] == pytest.approx(17.2)
+    assert figures["unsettled_power_mw"] == pytest.approx(7.6)

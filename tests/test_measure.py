@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from sim import measure
 from sim.measure import (MeasureError, average_power, crossings, frequency, kvco, lock_state,
                          pair_offsets, periods, phase_spacing, rms_difference_pct,
                          rms_relative_pct, spur_dbc, tone_amplitude, phase_positions)
@@ -306,3 +307,22 @@ def test_phase_positions_sign_of_a_late_ring():
     edges = [np.array([j * period / 24 + cycle * period + 2e-12 * (j in late) for cycle in range(3)]) for j in range(24)]
     positions = phase_positions(phase_spacing(edges)["errors"])
     assert np.mean(positions[sorted(late)]) == pytest.approx(2e-12, abs=1e-15)
+
+
+# =============================================================================
+# Overshoot of a step response
+# =============================================================================
+
+def test_overshoot_known_answer():
+    response = np.array([-0.98, -0.6, -0.2, 0.1, 0.237, 0.15, 0.05])
+    assert measure.overshoot(response) == pytest.approx(0.237)
+    assert measure.overshoot(-np.linspace(1, 0.01, 10)) == 0.0
+
+
+def test_overshoot_bad_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot([0.9, 0.2, -0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot([-1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot([])

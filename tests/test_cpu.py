@@ -1,0 +1,41 @@
+# =============================================================================
+# test_cpu.py  CPU minutes of a sign-off run
+# =============================================================================
+from pathlib import Path
+
+import pytest
+
+from sim import cpu
+
+CASES = Path(__file__).parent / "cases" / "cpu"
+
+
+def test_last_figure_of_each_log():
+    found = cpu.collect(CASES / "spec")
+    assert found["osc"] == {"tt": 30.5, "ss": 12.25}
+    assert found["loop"]["tt"] == 40
+
+
+def test_sum_and_stopped_bench():
+    lines = cpu.table(cpu.collect(CASES / "spec"), wall_minutes=44.0)
+    assert "CPU minutes of every bench: at least 82.8" in lines
+    assert any("loop at ss" in line for line in lines)
+    assert lines[-1] == "wall minutes of the sign-off run: 44.0"
+
+
+def test_sum_without_missing():
+    lines = cpu.table({"osc": {"tt": 10.0}, "step": {"tt": 2.5, "ff": 1.0}})
+    assert lines[-1] == "CPU minutes of every bench: 13.5"
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        cpu.collect(CASES / "garbled")
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cpu.collect(tmp_path / "nothing")
+    with pytest.raises(FileNotFoundError):
+        cpu.collect(tmp_path)
+    assert cpu.main([str(tmp_path / "nothing")]) == 1
