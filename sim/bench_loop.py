@@ -223,6 +223,7 @@ def main():
         deck.figure(f"pump{index}_up_ua", sink * 1e6)
     deck.figure("cpu_minutes_settle", cpu_settle / 60)
     deck.figure("cpu_minutes_loop", run.cpu / 60)
+    deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 

@@ -140,6 +140,7 @@ def main():
     deck.figure("bandwidth_max_mhz", max(bandwidths))
     deck.figure("phase_margin_deg", min(response.margin for response in responses.values()))
     deck.figure("model_cpu_s_per_us", max(response.cpu / response.simulated * 1e-6 for response in responses.values()))
+    deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 

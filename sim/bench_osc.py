@@ -173,6 +173,7 @@ def main():
         deck.figure("vbp_zout_100mhz_kohm", zout_high / 1e3)
     deck.figure("ring_skew_ps_per_pct", sensitivity * 1e12)
     deck.figure("ring_skew_applied_pct", skew_pct)
+    deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
     if unsettled:

@@ -186,6 +186,7 @@ def main():
             deck.figure(f"seed{seed}_dvt_{key}_mv", value * 1e3)
     deck.figure("worst_seed", worst)
     deck.figure("worst_error_ps", results[worst]["worst"] * 1e12)
+    deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 

@@ -83,6 +83,7 @@ def main():
     deck.figure("overshoot_model_steps", measure.overshoot(modelled))
     deck.figure("cpu_minutes_model", cpu_model / 60)
     deck.figure("cpu_minutes_step", run.cpu / 60)
+    deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 

@@ -138,6 +138,27 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
 NICE = 10
 
 
+# Every ngspice run of this bench: (folder name, CPU seconds, simulated seconds or None)
+RUNS = []
+_runs_lock = threading.Lock()
+
+
+def simulated_time(folder):
+    """The run's stop time from its params.spice, or None where the deck sets its own."""
+    params = Path(folder) / "params.spice"
+    if not params.exists():
+        return None
+    found = re.findall(r"(?m)^\.param\s+tstop=([-+0-9.eE]+)\s*$", params.read_text())
+    return float(found[-1]) if found else None
+
+
+def report_runs():
+    """A comment line for each run of the bench, with its CPU and simulated time."""
+    for name, cpu, simulated in RUNS:
+        span = "" if simulated is None else f"  {simulated * 1e9:8.2f} ns simulated"
+        print(f"# run {name:<16} {cpu / 60:7.2f} CPU minutes{span}")
+
+
 def ngspice(folder, minutes=30):
     """Run deck.sp in its folder; the log must show the deck's end marker and no error. Returns (log, CPU seconds)."""
     log = folder / "deck.log"
@@ -157,7 +178,10 @@ def ngspice(folder, minutes=30):
         raise RunError(f"ngspice in {folder}: {bad.group(0).strip()}")
     if process.returncode != 0 or DONE not in text:
         raise RunError(f"ngspice in {folder} stopped before the end of its deck (exit {process.returncode})")
-    return text, usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    with _runs_lock:
+        RUNS.append((Path(folder).name, cpu, simulated_time(folder)))
+    return text, cpu
 
 
 def run_all(jobs, workers=2):

@@ -45,3 +45,16 @@ def test_sweep_scale():
     assert waves["vbp"][1] == pytest.approx(0.295)
     with pytest.raises(WaveError):
         read_wrdata(CASES / "dc_sweep.txt")
+
+
+# =============================================================================
+# Run records
+# =============================================================================
+
+def test_simulated_time_from_params(tmp_path):
+    from sim import deck
+    (tmp_path / "params.spice").write_text(".param band0=1\n.param tstop=9.2000e-09\n")
+    assert deck.simulated_time(tmp_path) == pytest.approx(9.2e-9)
+    (tmp_path / "params.spice").write_text(".param band0=1\n")
+    assert deck.simulated_time(tmp_path) is None
+    assert deck.simulated_time(tmp_path / "absent") is None
