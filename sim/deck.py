@@ -60,7 +60,7 @@ def corner_from_env():
 # at ff and -40 C. The design notes (section 11) compare each bench at its
 # step with 1 ps at every corner. PHORX_MAX_STEP_PS runs a bench at another
 # step for that comparison (make step-check).
-STEPS = {"osc": 1e-12, "spacing": 1e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12}
+STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12}
 HAND_STEP = 1e-12
 STEP = HAND_STEP
 

@@ -97,11 +97,12 @@ ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
-| `make step-corners` | runs the step bench at ss and ff, which the sign-off run leaves out for its time |
+| `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
-`signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`signoff run` on every configuration in `signoff/`, and prints the CPU
+minutes of every bench at every corner, their sum, the sign-off run's wall
+time and `signoff/pending`.
 
 The project needs the sign-off command `signoff` (`signoff help`), which
 judges every figure against the locked limits in `signoff/pll.limits.toml`.
