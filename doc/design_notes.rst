@@ -421,16 +421,17 @@ its largest output is 2.2 mV at every corner.
 7. Oscillator rows
 ==================
 
-The oscillator rows are measured by two benches at every corner, at a 1 ps
-maximum step. Bench osc makes one run a band on the whole core (bias, TRO,
+The oscillator rows are measured by two benches at every corner, at a 2 ps
+maximum step (section 11). Bench osc makes one run a band on the whole core (bias, TRO,
 24 converters into 10 fF, release, divider and dummies). Each run is
 released at the preset (vctrl at vdd/2), then steps vctrl by 25 mV, injects
 2 uA and then 20 uA into vbp with vctrl held, and ends at the two edges of
 the pumps' window. Every segment is checked for settling before its
 frequency is read. Bench spacing runs the same core at 4.0 GHz with a
 threshold offset on every transistor, drawn with a sigma of 15 mV/sqrt(nfin)
-from seeds 1 to 8. The following table gives their figures from the CI run
-of this revision (schematic).
+from seeds 1 to 8. The following table gives their figures from an earlier
+CI run at a 1 ps step (schematic). Section 11 gives the row figures at the
+2 ps step that both benches now run.
 
 .. list-table::
    :header-rows: 1
@@ -840,3 +841,130 @@ are still settling, and their static phase errors are read from runs that
 have not passed the slope test. Bench step in the same run gave 5.96 % and
 14.98 % at tt, its first sample -0.983 of the step, the transistor loop
 overshooting to 0.237 of the step against the model's 0.132.
+
+11. Maximum time step
+=====================
+
+Every run of a bench takes the bench's own maximum step, set in one table
+(``STEPS`` in ``sim/deck.py``). Each run folder gets a ``step.spice`` with
+``tmax`` as a netlist parameter and as a control vector, and every deck,
+hand-run block benches included, reads its step from there. A run that sets
+another run's start always has the same step as that run, because a start
+computed at 1 ps and run at 2 ps moves the loop's offsets by 3 to 3.5 ps
+(section 10). Hand-run benches keep 1 ps. ``make step-check BENCH=... CORNER=...``
+runs a bench at 1 ps for the comparison below, and ``python3 -m
+sim.stepcompare`` sets the row figures of the two runs side by side.
+
+A bench moves to 2 ps only where none of its row figures moves by more than
+0.1 % of its value. A time may move 0.3 ps, and a figure that is itself a
+percentage 0.1 points. The following table gives the row figures of each bench
+at 1 ps and at 2 ps (hand runs of ``signoff sim`` at revision 02225d7,
+schematic, each pair run side by side on the shared cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - tt, 1 / 2 ps
+     - ss, 1 / 2 ps
+     - ff, 1 / 2 ps
+   * - osc, range_low_ghz
+     - 2.3140 / 2.3138
+     - 2.1233 / 2.1232
+     - 2.8111 / 2.8108
+   * - osc, range_high_ghz
+     - 6.0149 / 6.0121 (-0.047 %)
+     - 5.0579 / 5.0564 (-0.030 %)
+     - 7.1430 / 7.1382 (-0.067 %)
+   * - osc, band_overlap_pct
+     - 41.746 / 41.715
+     - 44.871 / 44.850
+     - 35.053 / 35.011
+   * - osc, drift_margin_pct
+     - 12.138 / 12.150
+     - 11.202 / 11.215
+     - 7.729 / 7.745
+   * - osc, order states and release order
+     - 8 and 1 at both
+     - 8 and 1 at both
+     - 8 and 1 at both
+   * - spacing, worst_error_ps
+     - 3.464 / 3.486
+     - 4.827 / 4.813
+     - 3.834 / 3.843
+   * - model, bandwidth_min_mhz
+     - 9.976 / 9.996 (+0.20 %)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - model, bandwidth_max_mhz
+     - 10.653 / 10.642 (-0.10 %)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - model, phase_margin_deg
+     - 71.65 / 71.74 (+0.13 %)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop, locked and count
+     - 1 / 1
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop, offset_slope_ps_per_cycle
+     - 0.0848 / 0.0825
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop, static_phase_error_ps
+     - 8.808 / 8.662 (-0.15 ps)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop, ref_spur_dbc
+     - -48.447 / -48.537 (-0.19 %)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop, power_mw
+     - 9.008 / 9.010
+     - not run at 2 ps
+     - not run at 2 ps
+   * - step, model_error_pct
+     - 5.959 / 5.593 (-0.37 points)
+     - not run at 2 ps
+     - not run at 2 ps
+   * - step, model_error_rel_pct
+     - 14.98 / 14.09 (-0.89 points)
+     - not run at 2 ps
+     - not run at 2 ps
+
+Benches osc and spacing therefore run at 2 ps. Bench model stays at 1 ps,
+because its bandwidth and margin move by 0.10 to 0.20 % at tt. Bench loop
+stays at 1 ps for its spur, whose vbp ripple of 0.26 mV moves by 1 % (0.09 dB),
+though its static phase error moves only 0.15 ps and its power 0.02 %. Bench
+step stays at 1 ps, because its agreement moves by 0.37 and 0.89 points. Once
+a bench failed the test at tt it was not run at 2 ps at ss and ff. The
+following table gives the CPU minutes of the same pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt, 1 / 2 ps
+     - ss, 1 / 2 ps
+     - ff, 1 / 2 ps
+   * - osc
+     - 29.6 / 16.0
+     - 26.0 / 17.4
+     - 29.3 / 19.9
+   * - spacing
+     - 12.5 / 7.0
+     - 9.4 / 5.8
+     - 10.3 / 6.6
+   * - model
+     - 14.7 / 8.7
+     - not run at 2 ps
+     - not run at 2 ps
+   * - loop
+     - 56.3 / 34.8
+     - not run at 2 ps
+     - not run at 2 ps
+   * - step
+     - 36.2 / 20.7
+     - not run at 2 ps
+     - not run at 2 ps

@@ -24,6 +24,49 @@ def bench_minutes(log):
     return value
 
 
+RUN = re.compile(r"(?m)^# run (\S+)\s+([-+0-9.eE]+) CPU minutes(?:\s+([-+0-9.eE]+) ns simulated)?\s*$")
+# Whole-loop runs hold every analog block on transistors; whole-core runs hold
+# the oscillator with its bias, converters, release and divider.
+WHOLE_LOOP = ("timing_low", "timing_high", "loop", "step")
+WHOLE_CORE = ("gain_", "sweep", "drift_", "skew", "state", "seed", "find_", "tune_", "slope_")
+
+
+def kind(run):
+    """'whole loop', 'whole core', 'settling' or 'blocks', from a run folder's name."""
+    if run in WHOLE_LOOP:
+        return "whole loop"
+    if run == "settle":
+        return "settling"
+    if run.startswith(WHOLE_CORE):
+        return "whole core"
+    return "blocks"
+
+
+def bench_runs(log):
+    """{kind: (CPU minutes, simulated ns)} summed over the '# run' lines of a bench's command log.
+
+    A run whose deck sets its own stop time adds its CPU but no simulated time."""
+    sums = {}
+    for name, minutes, simulated in RUN.findall(Path(log).read_text(errors="replace")):
+        cpu, span = sums.get(kind(name), (0.0, 0.0))
+        sums[kind(name)] = (cpu + float(minutes), span + (float(simulated) if simulated else 0.0))
+    return sums
+
+
+def run_table(spec):
+    """Lines giving, a bench and corner a line, CPU minutes and simulated ns of its whole-loop,
+    whole-core and settling runs."""
+    lines = [f"{'bench':<10}{'corner':<8}" + "".join(f"{name:>24}" for name in ("whole loop", "whole core", "settling"))]
+    for log in sorted(Path(spec).glob("*/*/command.log")):
+        sums = bench_runs(log)
+        cells = []
+        for name in ("whole loop", "whole core", "settling"):
+            cpu, span = sums.get(name, (0.0, 0.0))
+            cells.append(f"{f'{cpu:.1f} min, {span:.0f} ns' if name in sums else '-':>24}")
+        lines.append(f"{log.parent.parent.name:<10}{log.parent.name:<8}" + "".join(cells))
+    return lines
+
+
 def collect(spec):
     """{bench: {corner: minutes or None}} from spec/BENCH/CORNER/command.log under a sign-off run folder."""
     spec = Path(spec)
@@ -81,6 +124,7 @@ def main(argv=None):
         return 1
     wall = None if args.wall is None else args.wall / 60
     print("\n".join(table(found, wall)))
+    print("\n".join(run_table(args.spec)))
     return 0
 
 

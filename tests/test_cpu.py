@@ -39,3 +39,19 @@ def test_missing_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         cpu.collect(tmp_path)
     assert cpu.main([str(tmp_path / "nothing")]) == 1
+
+
+def test_run_kinds():
+    assert cpu.kind("timing_low") == "whole loop" and cpu.kind("step") == "whole loop"
+    assert cpu.kind("timing_n16") == "blocks" and cpu.kind("pumpseed5") == "blocks"
+    assert cpu.kind("gain_b3") == "whole core" and cpu.kind("seed4") == "whole core"
+    assert cpu.kind("settle") == "settling"
+
+
+def test_run_sums():
+    sums = cpu.bench_runs(CASES / "spec" / "loop" / "tt" / "command.log")
+    assert sums["whole loop"] == pytest.approx((35.85, 106.9))
+    assert sums["whole core"] == pytest.approx((4.01, 14.0))
+    assert sums["settling"] == pytest.approx((17.84, 288.5))
+    lines = cpu.run_table(CASES / "spec")
+    assert any(line.startswith("loop      tt") and "35.9 min, 107 ns" in line for line in lines)
