@@ -330,3 +330,71 @@ status.
        sized.
      - rows order_decode and drift_margin (in place, met at tt in the osc
        bench), phase_spacing (in place, not met, listed as pending).
+
+5. Findings on the two-run loop
+===============================
+
+A later reading took the landed netlists, the sign-off report, the offsets
+of both loop runs at each corner, the model bench's fitted gains and a
+fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-28
+     - At ss the transistor run has not settled (0.130 ps a cycle) and the
+       bench still printed a static phase error of 17.19 ps, which read as
+       met. The pumps deliver 0.38 fC a cycle of switching charge at zero
+       offset at ss, 14.1 ps without mismatch and 21.08 ps at the worst seed.
+     - serious
+     - Bench loop prints static phase error, spur and power only from a
+       transistor run that passes the lock test, and the unsettled readings
+       as ``unsettled_`` figures otherwise. The switching charge is cut by
+       design in the pump work.
+     - rows static_phase_error and lock_settled at every corner (in place
+       for the reading; the pump redesign is planned and stands in
+       ``signoff/pending``).
+   * - DR-29
+     - The transistor run starts about 4 ps from the transistor loop's own
+       lock point, and the zero at 1.69 MHz leaves a tail of about 20
+       cycles, so 22 cycles cannot pass the slope test at ss and ff.
+     - serious
+     - Start the transistor run at the offset where the transistor PFD and
+       pumps deliver no net charge at the ring's lock vctrl, or settle long
+       enough to pass the slope test with a margin of 3.
+     - rows lock_all and lock_settled at ss and ff (planned, pending).
+   * - DR-30
+     - The sign-off run took 43 minutes and 294 CPU minutes in a fresh clone,
+       86 to 88 minutes in CI, and would pass CI's limit on a smaller
+       machine.
+     - serious
+     - One maximum step a bench, set in one table and compared with 1 ps at
+       every corner before a bench moves to 2 ps; every run that sets
+       another's start at the same step; the CPU of every bench printed by
+       CI.
+     - design notes, sections 9 and 11, and the CI output (in place).
+       Benches osc and spacing run at 2 ps; model, loop and step keep 1 ps,
+       because a row figure of each moved by more than 0.1 % at 2 ps, so the
+       45-minute wall time is not met (pending ci_time).
+   * - DR-31
+     - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
+     - serious, recorded
+     - The row stays listed with its attempts until the rest of the
+       specification is built.
+     - row phase_spacing (pending).
+   * - DR-32
+     - After a 40 ps step at tt the transistor loop overshoots to 0.237 of
+       the step and the model to 0.132, so the model is better damped and
+       its margin may read high.
+     - moderate
+     - Find and fit the term the model leaves out; read the step at every
+       corner.
+     - rows model_agreement and model_agreement_relative at tt, ss and ff,
+       with both overshoots printed by bench step (in place for the reading;
+       the missing term is not found yet).

@@ -31,28 +31,30 @@ pre-layout design on predictive models.
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
-from a fresh-clone run of `.ci/run`, which repeats them on every landing. The
-oscillator benches run at a 1 ps maximum step. Rows that are not met or not
-built stand in `signoff/pending` with their reason.
+from hand runs of `signoff sim` at revision 02225d7 (section 11 of the design
+notes), which `.ci/run` repeats on every landing. The osc and spacing benches
+run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
+that are not met or not built stand in `signoff/pending` with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.81 GHz (worst, ff) | osc bench, tt ss ff, schematic | met |
 | range_high | at least 4.5 GHz | 5.06 GHz (worst, ss) | osc bench, tt ss ff, schematic | met |
-| band_overlap | at least 5 % | 35.1 % (worst, ff) | osc bench, tt ss ff, schematic | met |
+| band_overlap | at least 5 % | 35.0 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | release_order | 1 | 1 at every corner | osc bench, tt ss ff, schematic | met |
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
-| phase_spacing | at most 2.0 ps | 3.46 ps at tt, 4.83 ps at ss, 3.83 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 (slope 0.085 ps a cycle) | loop bench, tt, transistor run, schematic, sign-off run of c43d7b8 | met |
-| lock_all | locked at every corner | 1 at tt, 0 at ss and ff | loop bench, tt ss ff, transistor run, schematic, sign-off run of c43d7b8 | pending |
-| lock_settled | at most 0.1 ps a cycle | 0.085 (tt), 0.130 (ss), 0.157 (ff) | loop bench, transistor run, schematic, sign-off run of c43d7b8 | pending |
-| static_phase_error | at most 20 ps | 8.81 ps (tt), 17.19 ps (ss), 1.66 ps (ff), worst mismatch seed; at ss and ff read from runs that have not passed the slope test | loop bench, transistor run, schematic, sign-off run of c43d7b8 | met, ss and ff not settled |
-| ref_spur | at most -32 dBc | -48.4 (tt), -56.2 (ss), -46.7 (ff) dBc | loop bench, transistor run, schematic, sign-off run of c43d7b8 | met |
-| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic, sign-off run of c43d7b8 | met |
-| model_agreement, model_agreement_relative | at most 20 % | 5.96 % and 14.98 % at tt; ss and ff not run | step bench, tt, schematic against the model, sign-off run of c43d7b8 | pending (ss, ff) |
-| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.28 MHz (ss, N = 18) to 11.12 MHz (ff, N = 18) | model bench, tt ss ff, model fitted to the schematic | met |
-| phase_margin | at least 55 deg | 70.6 deg (ff, N = 16) | model bench, tt ss ff, model fitted to the schematic | met |
+| phase_spacing | at most 2.0 ps | 3.49 ps at tt, 4.81 ps at ss, 3.84 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
+| lock_tt | locked | 1 (slope 0.085 ps a cycle) | loop bench, tt, transistor run, schematic | met |
+| lock_all | locked at every corner | 1 at tt, 0 at ss and ff | loop bench, tt ss ff, transistor run, schematic | pending |
+| lock_settled | at most 0.1 ps a cycle | 0.085 (tt), 0.130 (ss), 0.157 (ff) | loop bench, transistor run, schematic | pending |
+| static_phase_error | at most 20 ps | 8.81 ps at tt, worst mismatch seed; at ss and ff not printed, since those runs fail the lock test (unsettled readings 17.19 and 1.66 ps; the settling runs end at 22.40 and -5.07 ps) | loop bench, transistor run, schematic | pending (ss, ff) |
+| ref_spur | at most -32 dBc | -48.4 dBc at tt; at ss and ff not printed (unsettled readings -56.2 and -46.7 dBc) | loop bench, transistor run, schematic | pending (ss, ff) |
+| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic | met |
+| model_agreement | at most 20 % | 5.96 % (tt), 9.18 % (ss), 11.35 % (ff) | step bench, schematic against the model | met |
+| model_agreement_relative | at most 20 % | 14.98 % (tt), 23.01 % (ss), 26.64 % (ff) | step bench, schematic against the model | pending (ss, ff) |
+| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.13 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
+| phase_margin | at least 55 deg | 70.6 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
 | lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
 
@@ -76,15 +78,14 @@ Other figures of the same runs follow.
 | CPU time a corner | loop 90.8 (tt), 83.8 (ss), 93.9 (ff); step 66.6 (tt) minutes; osc, spacing and model as in the design notes | `.ci/run` of c43d7b8, 8 cores shared |
 | whole sign-off run | 85.7 minutes of wall time on 8 cores (586 CPU minutes), step bench at tt alone; that run failed on the osc bench's 60-minute limit at ff, since raised | `.ci/run` in a fresh clone of c43d7b8 |
 
-The two plots below are drawn by `sim/plots.py` (`make plots`) from the
-outputs of an earlier sign-off run, and are committed as generated files.
-The lock plot comes from the earlier single-run loop bench (revision 4bde232);
-`make plots` now draws the settling and transistor runs of the two-run loop
-bench, and the step response of bench step (`doc/step_tt.png`, not drawn
-yet).
+The three plots below are drawn by `sim/plots.py` (`make plots`) from the
+hand runs named above at tt (osc bench at 2 ps, loop and step benches at
+1 ps), and are committed as generated files. The lock plot shows the settling
+run and then the transistor run of the loop bench.
 
 ![Tuning at tt](doc/tuning_tt.png)
 ![Lock from a phase step at tt](doc/lock_tt.png)
+![Step response at tt, transistor loop and model](doc/step_tt.png)
 
 ## 3. Running
 
