@@ -11,13 +11,13 @@ CASES = Path(__file__).parent / "cases" / "cpu"
 
 
 def test_last_figure_of_each_log():
-    found = cpu.collect(CASES / "spec")
+    found = cpu.collect(CASES / "benches")
     assert found["osc"] == {"tt": 30.5, "ss": 12.25}
     assert found["loop"]["tt"] == 40
 
 
 def test_sum_and_stopped_bench():
-    lines = cpu.table(cpu.collect(CASES / "spec"), wall_minutes=44.0)
+    lines = cpu.table(cpu.collect(CASES / "benches"), wall_minutes=44.0)
     assert "CPU minutes of every bench: at least 82.8" in lines
     assert any("loop at ss" in line for line in lines)
     assert lines[-1] == "wall minutes of the sign-off run: 44.0"
@@ -49,9 +49,9 @@ def test_run_kinds():
 
 
 def test_run_sums():
-    sums = cpu.bench_runs(CASES / "spec" / "loop" / "tt" / "command.log")
+    sums = cpu.bench_runs(CASES / "benches" / "loop" / "tt" / "command.log")
     assert sums["whole loop"] == pytest.approx((35.85, 106.9))
     assert sums["whole core"] == pytest.approx((4.01, 14.0))
     assert sums["settling"] == pytest.approx((17.84, 288.5))
-    lines = cpu.run_table(CASES / "spec")
+    lines = cpu.run_table(CASES / "benches")
     assert any(line.startswith("loop      tt") and "35.9 min, 107 ns" in line for line in lines)
