@@ -621,66 +621,77 @@ The loop bench at tt with the old reference locked under the slope test
 9. Bench CPU time
 =================
 
-The following table gives the CPU minutes of each bench at each corner from
-the sign-off run of revision c43d7b8, with every bench of the three corners
-sharing 8 cores (the osc bench at ff was stopped by its time limit there, and
-its figure is from the CI run of revision 4bde232). Every transistor bench
-runs at a 1 ps maximum step.
+Each bench measures the blocks it needs once at its corner, and no run of a
+bench repeats another run of the same bench. Bench osc makes one gain run a
+band, four drift runs, one skew run, one bias run and eight state runs. Bench
+spacing makes five tune runs to find its point and one run a seed. Bench
+model makes one band sweep, one gain run for each band that N = 14, 16 and 18
+land on, one timing and one pump-table run a ratio, and a model run with a
+still run a ratio. Benches loop and step make the band sweep, gain, timing
+and pump-table runs of their one ratio. Bench loop then runs the settling run
+beside its two timing runs, and then the transistor run. Bench step runs its
+two timing runs beside the pump bench of its seed, and then the step run and
+two short model runs. Two repeats are left. The timing run of each ratio
+holds the PFD and C1 beside that ratio's divider, about 0.4 CPU minutes a run
+at 1 ps. Benches loop and step make the same fit and timing runs as each
+other, because benches share no results.
+
+The following table gives the CPU minutes of each bench at each corner, and
+those of its whole-loop, whole-core and settling runs with the nanoseconds
+they simulate, from the fresh-clone CI run of revision 193005e, with every bench
+of the three corners sharing 8 cores. CI prints the same table at its end
+(``sim/cpu.py``). A whole-loop run holds every analog block on transistors, a
+whole-core run the oscillator with its bias, converters, release and divider.
+The skew run sets its own stop time, so its 10 ns are not counted.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - workers
-     - tt
-     - ss
-     - ff
-   * - osc
-     - 2
-     - 47.7
-     - 43.1
-     - 49.1 (4bde232)
-   * - spacing
-     - 3
-     - 17.3
-     - 15.6
-     - 17.7
-   * - model, with the band sweep
-     - 4
-     - 21.4
-     - 19.0
-     - 20.8
-   * - loop (settling run, transistor run, whole bench)
-     - 3
-     - 28.6, 44.8, 90.8
-     - 25.6, 41.9, 83.8
-     - 28.3, 47.5, 93.9
-   * - step (transistor run, whole bench)
-     - 2
-     - 46.0, 66.6
-     - not in the sign-off run
-     - not in the sign-off run
+   * - bench, step
+     - whole bench, tt / ss / ff
+     - whole loop, CPU minutes / ns
+     - whole core, CPU minutes / ns
+     - settling run, CPU minutes / ns
+   * - osc, 2 ps
+     - 17.5 / 16.5 / 19.1
+     - none
+     - 17.5 / 137, 16.5 / 137, 19.0 / 137
+     - none
+   * - spacing, 2 ps
+     - 6.3 / 6.3 / 6.7
+     - none
+     - 6.3 / 58, 6.3 / 58, 6.7 / 58
+     - none
+   * - model, 1 ps
+     - 12.9 / 11.4 / 13.0
+     - none
+     - 9.3 / 46, 8.2 / 46, 9.2 / 46
+     - none
+   * - loop, 1 ps
+     - 57.0 / 52.0 / 58.1
+     - 35.9 / 114, 31.3 / 114, 37.0 / 114
+     - 5.2 / 24, 4.7 / 24, 5.3 / 24
+     - 15.2 / 294, 15.4 / 294, 14.9 / 294
+   * - step, 1 ps
+     - 42.1 / 38.0 / 42.1
+     - 34.3 / 110, 30.7 / 110, 34.5 / 110
+     - 5.2 / 24, 4.7 / 24, 4.7 / 24
+     - none
 
-The whole loop costs about 29 CPU seconds a nanosecond at 1 ps under that
-load, twice the 15 that the plan assumed, and the settling run with its 288
-transistors about 5.5. So the two transistor benches alone need about 170 CPU
-minutes a corner, and the loop bench's chain of fit, settling run and
-transistor run is about 80 minutes long. CI cannot meet its 45-minute aim, nor
-the 60-minute aim with the two benches, on 8 cores with these benches (the
-README gives the last measured sign-off run). The sign-off run gives each
-bench of each corner one of the 8 cores' slots, in the order of the rows of
-the locked limits, and starts a waiting bench whenever a slot frees. With
-the step bench at all three corners, the last to start would begin after the
-oscillator benches, near 50 minutes in, and end near two hours, so the
-sign-off run takes the step at tt alone (``make step-corners`` runs ss and
-ff). Bench loop's runs keep the normal scheduling weight and the others give
-way to its chain (bench step at nice 4, the rest at nice 10). The
-ngspice KLU solver was tried on the band sweep (212 against 226 CPU seconds,
-same frequencies to five digits) and on the settling run (no gain), and is
-not used. The sign-off run of revision c43d7b8 took 85.7 minutes of wall time
-(586 CPU minutes); in it the osc bench at ff, at nice 10 behind the loop
-bench, passed its 60-minute limit, which is now 110 minutes (model and
-spacing 80).
+The sign-off run took 60.8 minutes of wall time and 399 CPU minutes, against
+85.7 minutes and 586 CPU minutes for the run of revision c43d7b8, which took
+the step bench at tt alone. The step bench now runs at every corner. The
+sign-off run gives each bench of each corner one of the 8 cores' slots in the
+order of the rows of the locked limits and starts a waiting bench whenever a
+slot frees, so the osc, loop and step benches start first. Bench loop's runs
+keep the normal scheduling weight, bench step runs at nice 4 and the rest at
+nice 10. The loop bench's chain of fit, settling run and 22-cycle transistor
+run sets the wall time, and at 1 ps it took 52 minutes of wall time (56 CPU
+minutes) in a hand run at tt beside other benches. The 45-minute aim therefore
+waits on a cheaper loop bench, such as a transistor run that starts at its
+own lock point beside the settling run (design review, DR-29), and the row
+ci_time stays pending. The whole loop costs about 19 CPU seconds a simulated
+nanosecond at 1 ps in this run, and the settling run about 3.1.
 
 10. Transistor loop by two runs
 ===============================

@@ -32,7 +32,8 @@ The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
 from hand runs of `signoff sim` at revision 02225d7 (section 11 of the design
-notes), which `.ci/run` repeats on every landing. The osc and spacing benches
+notes), and the fresh-clone run of `.ci/run` at revision 193005e gave the same
+figures; CI repeats them on every landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -75,8 +76,8 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
-| CPU time a corner | loop 90.8 (tt), 83.8 (ss), 93.9 (ff); step 66.6 (tt) minutes; osc, spacing and model as in the design notes | `.ci/run` of c43d7b8, 8 cores shared |
-| whole sign-off run | 85.7 minutes of wall time on 8 cores (586 CPU minutes), step bench at tt alone; that run failed on the osc bench's 60-minute limit at ff, since raised | `.ci/run` in a fresh clone of c43d7b8 |
+| CPU minutes a corner, tt / ss / ff | osc 17.5 / 16.5 / 19.1, spacing 6.3 / 6.3 / 6.7, model 12.9 / 11.4 / 13.0, loop 57.0 / 52.0 / 58.1, step 42.1 / 38.0 / 42.1 | `.ci/run` in a fresh clone of 193005e, 8 cores shared |
+| whole sign-off run | 60.8 minutes of wall time on 8 cores (399 CPU minutes), the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in a fresh clone of 193005e |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs named above at tt (osc bench at 2 ps, loop and step benches at
