@@ -429,8 +429,8 @@ released at the preset (vctrl at vdd/2), then steps vctrl by 25 mV, injects
 the pumps' window. Every segment is checked for settling before its
 frequency is read. Bench spacing runs the same core at 4.0 GHz with a
 threshold offset on every transistor, drawn with a sigma of 15 mV/sqrt(nfin)
-from seeds 1 to 8. The following table gives their figures from an earlier
-CI run at a 1 ps step (schematic). Section 11 gives the row figures at the
+from seeds 1 to 8. The following table gives their figures from the CI run
+of revision 906cbd9 at a 1 ps step (schematic). Section 11 gives the row figures at the
 2 ps step that both benches now run.
 
 .. list-table::

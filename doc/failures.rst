@@ -451,5 +451,37 @@ runs on the schematic of the benches named.
        pending).
    * - The osc bench at ff passed its 60-minute limit in the sign-off run.
      - At nice 10 it gives way to the three loop benches for most of the run.
-     - Its limit is 110 minutes, model and spacing 80 (not yet run again).
+     - Its limit is 110 minutes, model and spacing 80. At 2 ps the osc bench
+       ended within its limit in the fresh-clone CI runs of 193005e and
+       baecfb2.
 
+
+10. Sign-off run cost
+=====================
+
+The following table lists the failures met while the sign-off run was cut
+down. The runs were hand runs of ``signoff sim`` at revision 02225d7 and the
+fresh-clone CI runs of revisions 193005e and baecfb2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At a 2 ps step the model bench's bandwidth moved 0.20 %, the loop
+       bench's spur 0.19 % (1 % of its 0.26 mV ripple) and the step bench's
+       agreement 0.37 and 0.89 points against 1 ps at tt.
+     - Trap's error grows with the step squared. The fits carry a small
+       frequency change into the model, and the vbp ripple and the step
+       response are small differences of large signals.
+     - Those three benches keep 1 ps, and the osc and spacing benches, whose
+       figures held within 0.1 %, run at 2 ps (design notes, section 11).
+       The sign-off run then takes 58.9 to 60.8 minutes, so ci_time stays
+       pending.
+   * - The first fresh-clone CI run failed three tests of ``sim/cpu.py``.
+     - Their input folder was named ``spec``, which ``.gitignore`` ignores
+       for the sign-off run's outputs, so the clone lacked the files.
+     - The folder is now ``tests/cases/cpu/benches``. The clean runs of
+       193005e and baecfb2 passed.
