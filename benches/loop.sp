@@ -11,9 +11,11 @@
 .include parents.spice
 
 * run settings, overridden by params.spice
-.param fref=250e6 tref=20n thold=19n tstop=180n vstart=0.35 jump=0 tjump=1
+.param fref=250e6 tref=20n thold=19n tstop=180n vstart=0.35 jump=0 tjump=1 tfirst=0
 .param band0=1 band1=1 band2=0 sel0=1 sel1=0
 .include params.spice
+.csparam tfirst={tfirst}
+.csparam vhalf={vdd/2}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -104,7 +106,23 @@ cl23 ph23 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* A timing run (tfirst > 0) ends 0.2 ns after fb's first rise past tfirst,
+* or at tstop if fb gives none.
+if $&tfirst > 0
+  stop when time > $&tfirst when v(fb) < $&vhalf
+end
 run
+if $&tfirst > 0
+  delete all
+  stop when v(fb) > $&vhalf
+  resume
+  let tend = time[length(time)-1] + 0.2e-9
+  delete all
+  stop when time > $&tend
+  resume
+end
+let tlast = time[length(time)-1]
+echo PHORX_RUN_END $&tlast
 wrdata loop.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.vbp) i(vdd) v(twinsrc) v(reftwin) v(ph0) v(win)
 print @n.xpll.xcp.nref[delvtrand] @n.xpll.xpfd.nrqp[delvtrand]
 echo PHORX_RUN_COMPLETE

@@ -56,30 +56,36 @@ def corner_from_env():
 # Maximum time step
 # =============================================================================
 # Every run of a bench takes its bench's step, so a run that sets another's
-# start sees the same discretisation. The kit rings past the rails above 2 ps
-# at ff and -40 C. The design notes (section 11) compare each bench at its
-# step with 1 ps at every corner. PHORX_MAX_STEP_PS runs a bench at another
-# step for that comparison (make step-check).
-STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12}
+# start sees the same discretisation. A run that sets no other run's start
+# may have a step of its own (the loop bench's settling run). The kit rings
+# past the rails above 2 ps at ff and -40 C. The design notes (section 11)
+# compare each step with 1 ps at every corner. PHORX_MAX_STEP_PS runs every
+# run at another step for that comparison (make step-check).
+STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12, "settle": 2e-12}
 HAND_STEP = 1e-12
 STEP = HAND_STEP
+
+
+def step_for(name):
+    """The maximum step of the bench or run named, or PHORX_MAX_STEP_PS where it is set."""
+    if name not in STEPS:
+        raise RunError(f"no time step is set for {name}")
+    override = os.environ.get("PHORX_MAX_STEP_PS")
+    if not override:
+        return STEPS[name]
+    try:
+        step = float(override) * 1e-12
+    except ValueError:
+        raise RunError(f"PHORX_MAX_STEP_PS is not a number: {override!r}") from None
+    if not 0.1e-12 <= step <= 2e-12:
+        raise RunError(f"PHORX_MAX_STEP_PS must lie from 0.1 to 2 ps, not {override}")
+    return step
 
 
 def use_step(bench):
     """Set the maximum step of every later run to the bench's own, or to PHORX_MAX_STEP_PS."""
     global STEP
-    if bench not in STEPS:
-        raise RunError(f"no time step is set for bench {bench}")
-    override = os.environ.get("PHORX_MAX_STEP_PS")
-    if override:
-        try:
-            STEP = float(override) * 1e-12
-        except ValueError:
-            raise RunError(f"PHORX_MAX_STEP_PS is not a number: {override!r}") from None
-        if not 0.1e-12 <= STEP <= 2e-12:
-            raise RunError(f"PHORX_MAX_STEP_PS must lie from 0.1 to 2 ps, not {override}")
-    else:
-        STEP = STEPS[bench]
+    STEP = step_for(bench)
     return STEP
 
 
@@ -87,6 +93,17 @@ def step_text(step=None):
     """step.spice: the maximum step as a netlist parameter and as a control vector."""
     value = f"{(STEP if step is None else step) * 1e12:.6g}p"
     return f".param tmax={value}\n.csparam tmax={value}\n"
+
+
+# Sparse solver. KLU gives the default solver's waveforms (within 2 uV over
+# 3 ns of the whole transistor loop at tt) for about 0.89 of its CPU. It
+# breaks .noise, so a deck with a noise analysis keeps the default solver.
+NOISE = re.compile(r"(?im)^\s*\.?noise\b")
+
+
+def solver_text(deck_text):
+    """The solver option of a deck: KLU, unless the deck has a noise analysis."""
+    return "" if NOISE.search(deck_text) else ".options klu\n"
 
 
 def param_text(params):
@@ -102,7 +119,7 @@ def behavioural():
     return swaps
 
 
-def prepare(corner, deck, tag, params=None, core="xcore"):
+def prepare(corner, deck, tag, params=None, core="xcore", step=None):
     """A run folder holding header, cells, parents, params, initial conditions and the deck, ready for ngspice."""
     folder = corner.folder / tag
     if folder.exists():
@@ -118,7 +135,9 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     (folder / "cells.spice").write_text(cells)
     (folder / "parents.spice").write_text("".join(f'.include "{path}"\n' for path in parents))
     (folder / "params.spice").write_text(param_text(params or {}))
-    (folder / "step.spice").write_text(step_text())
+    text = Path(deck).read_text()
+    # step.spice holds the run settings: maximum step and solver
+    (folder / "step.spice").write_text(step_text(step) + solver_text(text))
     # decks that take mismatch include seed.spice first; without draws it holds no seed
     (folder / "seed.spice").write_text("* no mismatch drawn\n")
 
@@ -126,7 +145,6 @@ def prepare(corner, deck, tag, params=None, core="xcore"):
     vmid = f"{core}.xbias.vmid" if core else "xbias.vmid"
     initial = "" if "bias" in behavioural() else f".ic v({vmid})={{vdd/2}}\n"
     (folder / "initial.spice").write_text(initial)
-    text = Path(deck).read_text()
     (folder / "deck.sp").write_text(text)
     return folder
 
@@ -143,8 +161,14 @@ RUNS = []
 _runs_lock = threading.Lock()
 
 
-def simulated_time(folder):
-    """The run's stop time from its params.spice, or None where the deck sets its own."""
+END = re.compile(r"(?m)^PHORX_RUN_END\s+([-+0-9.eE]+)\s*$")
+
+
+def simulated_time(folder, log_text=""):
+    """The time a run reached, from its log's PHORX_RUN_END line where the deck prints one, else its stop time
+    from params.spice, or None where the deck sets its own."""
+    if found := END.findall(log_text):
+        return float(found[-1])
     params = Path(folder) / "params.spice"
     if not params.exists():
         return None
@@ -180,7 +204,7 @@ def ngspice(folder, minutes=30):
         raise RunError(f"ngspice in {folder} stopped before the end of its deck (exit {process.returncode})")
     cpu = usage.ru_utime + usage.ru_stime
     with _runs_lock:
-        RUNS.append((Path(folder).name, cpu, simulated_time(folder)))
+        RUNS.append((Path(folder).name, cpu, simulated_time(folder, text)))
     return text, cpu
 
 

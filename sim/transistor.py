@@ -10,7 +10,8 @@ from sim import deck, loopmodel, measure, mismatch, operating, waves
 
 F_REF = loopmodel.F_REF
 SETTLED = 4.5e-9
-# the timing run ends once fb's first settled edge, at most one fb period after SETTLED, is past
+# the timing run ends 0.2 ns after fb's first settled edge, which comes at most
+# one fb period after SETTLED; it stops at TIMING_STOP if there is none
 TIMING_STOP = 9.2e-9
 
 
@@ -60,6 +61,9 @@ def timing_run(corner, point, vstart, tag, seed=None):
     hold would end, and the delay from a reference pulse's start to its buffered edge."""
     point = dataclasses.replace(point, vctrl=vstart)
     folder = prepare(corner, point, tag, seed, ref_delay=1e-6, stop=TIMING_STOP, hold_end=1e-6)
+    # the run ends just after fb's first rise past SETTLED (loop.sp)
+    with open(folder / "params.spice", "a") as stream:
+        stream.write(deck.param_text({"tfirst": f"{SETTLED:.6e}"}))
     _, cpu = deck.ngspice(folder, minutes=30)
     data = waves.read_wrdata(folder / "loop.txt")
     half = corner.vdd / 2

@@ -1,0 +1,51 @@
+# =============================================================================
+# test_deck.py  Run settings that every run folder receives
+# =============================================================================
+import pytest
+
+from sim import deck
+
+TRAN = "* tran deck\n.include step.spice\n.tran 1p 10n 0 {tmax} uic\n.end\n"
+NOISE = "* noise deck\n.include step.spice\n.control\nop\nnoise v(out) vin dec 10 1k 1g\n.endc\n.end\n"
+DOT_NOISE = "* noise deck\n.noise v(out) vin dec 10 1k 1g\n.end\n"
+
+
+def test_step_text_in_picoseconds():
+    text = deck.step_text(2e-12)
+    assert ".param tmax=2p" in text and ".csparam tmax=2p" in text
+    assert ".param tmax=1p" in deck.step_text(1e-12)
+
+
+def test_klu_only_without_noise():
+    assert deck.solver_text(TRAN) == ".options klu\n"
+    assert deck.solver_text(NOISE) == ""
+    assert deck.solver_text(DOT_NOISE) == ""
+    # a comment naming noise is no noise analysis
+    assert deck.solver_text(TRAN + "* noise of the pumps is read elsewhere\n") == ".options klu\n"
+
+
+def test_unknown_bench_step_fails():
+    with pytest.raises(deck.RunError):
+        deck.use_step("nobench")
+
+
+def test_step_override_bounds(monkeypatch):
+    monkeypatch.setenv("PHORX_MAX_STEP_PS", "5")
+    with pytest.raises(deck.RunError):
+        deck.use_step("loop")
+    monkeypatch.setenv("PHORX_MAX_STEP_PS", "two")
+    with pytest.raises(deck.RunError):
+        deck.use_step("loop")
+    monkeypatch.setenv("PHORX_MAX_STEP_PS", "0.5")
+    assert deck.use_step("loop") == pytest.approx(0.5e-12)
+    monkeypatch.delenv("PHORX_MAX_STEP_PS")
+    assert deck.use_step("osc") == pytest.approx(deck.STEPS["osc"])
+
+
+def test_simulated_time_from_log_end(tmp_path):
+    (tmp_path / "params.spice").write_text(".param tstop=9.200000e-09\n")
+    assert deck.simulated_time(tmp_path) == pytest.approx(9.2e-9)
+    log = "No. of Data Rows : 7800\nPHORX_RUN_END 7.5613E-09\nPHORX_RUN_COMPLETE\n"
+    assert deck.simulated_time(tmp_path, log) == pytest.approx(7.5613e-9)
+    # no params and no end line: the deck sets its own stop
+    assert deck.simulated_time(tmp_path / "none") is None
