@@ -8,7 +8,7 @@ CORNER   ?= tt
 STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check
 
 all: build
 
@@ -73,3 +73,7 @@ ratios: build
 # a bench at 1 ps beside its own step, for the step table of the design notes
 step-check: build
 	PHORX_MAX_STEP_PS=$(STEP_PS) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/step$(STEP_PS)/$(BENCH)/$(CORNER)
+
+# the loop bench's settling run at 1 ps and at its own step from one fit (design notes, section 11)
+settle-check: build
+	PHORX_SETTLE_ALONE=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/settle/$(CORNER)

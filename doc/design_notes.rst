@@ -979,3 +979,60 @@ following table gives the CPU minutes of the same pairs.
      - 36.2 / 20.7
      - not run at 2 ps
      - not run at 2 ps
+
+The settling run of bench loop sets no other run's start, since the
+transistor run now starts from the PFD and pumps' own zero-charge offset
+(section 10), so it has a step of its own (``settle`` in ``STEPS``). ``make
+settle-check CORNER=...`` fits the blocks once and runs the settling run at
+1 ps and at its own step side by side, and ``python3 -m sim.stepcompare
+settle`` compares the two. The following table gives its figures (hand runs
+at revision 4eb257f, schematic around the fitted oscillator and divider, worst
+seed, KLU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - settling run, figure
+     - tt, 1 / 2 ps
+     - ss, 1 / 2 ps
+     - ff, 1 / 2 ps
+   * - settle_locked
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - settle_offset_ps
+     - 5.567 / 5.420 (-0.147 ps)
+     - 22.401 / 22.411 (+0.010 ps)
+     - -5.069 / -5.152 (-0.083 ps)
+   * - settle_slope_ps_per_cycle
+     - 0.0281 / 0.0253
+     - 0.0394 / 0.0384
+     - 0.0123 / 0.0097
+   * - settle_vctrl_v
+     - 0.341654 / 0.341651
+     - 0.324764 / 0.324761
+     - 0.366371 / 0.366368
+   * - CPU minutes
+     - 13.6 / 7.9
+     - 13.7 / 7.9
+     - 13.5 / 7.8
+
+Every figure stays inside its limit, so the settling run takes 2 ps. Its
+1 ps figures are those of the CI run of revision 193005e to the fourth digit,
+made with the default solver.
+
+Every transient run now uses the KLU solver (``.options klu`` in each run
+folder's ``step.spice``, left out of a deck with a noise analysis, which KLU
+breaks). On 3 ns of a timing run of the whole loop at tt the waveforms of the
+two solvers differ by at most 1.4 uV, and KLU took 34.8 and 35.5 CPU seconds
+against 39.1 and 39.8 with the default solver (two copies of each side by
+side, hand run). Bench model at tt with KLU gave bandwidth 9.974 and
+10.653 MHz and margin 71.654 degrees, against 9.976, 10.653 and 71.654 in
+the CI run of 193005e (-0.017 % at most), and bench spacing at tt gave every
+seed's error unchanged (worst 3.4856 ps).
+
+A timing run of the whole loop now ends 0.2 ns after fb's first rise past
+4.5 ns (``stop when`` in ``loop.sp``) instead of at 9.2 ns, since nothing is
+read after that edge. Rerun from the CI's timing run at tt (revision
+193005e), it read fb's edge, the ring frequency and vctrl at the release and
+the buffer delay to every printed digit, and ended at 7.56 ns.

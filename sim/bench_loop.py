@@ -59,7 +59,9 @@ def settle_params(corner, fit, error=ERROR, cycles=SETTLE_CYCLES):
 
 
 def prepare_settle(corner, fit, tag="settle"):
-    folder = deck.prepare(corner, deck.ROOT / "benches" / "settle.sp", tag, settle_params(corner, fit), core="")
+    # the settling run sets no other run's start, so it takes its own step
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "settle.sp", tag, settle_params(corner, fit), core="",
+                          step=deck.step_for("settle"))
     if not blocks.OSDI.exists():
         raise deck.RunError(f"{blocks.OSDI} is missing: build it with make model")
     shutil.copy(blocks.OSDI, folder / "osc.osdi")
@@ -124,6 +126,34 @@ def settled_figures(locked, static_error, spur, power):
 # Bench
 # =============================================================================
 
+def settle_values(settled):
+    """[(name, value)] of the settling run's figures."""
+    return [("settle_first_offset_ps", settled.offsets[0] * 1e12), ("settle_cycles", len(settled.offsets)),
+            ("settle_locked", int(settled.locked)), ("settle_slope_ps_per_cycle", abs(settled.slope) * 1e12),
+            ("settle_offset_ps", settled.offset * 1e12), ("settle_vctrl_v", settled.vctrl)]
+
+
+def settle_alone(corner, fit, seed):
+    """For make settle-check: the settling run at 1 ps and at its own step, side by side from one fit, each
+    run's figures printed and written to settle_NNps.log in the corner's folder for sim.stepcompare."""
+    steps = {"settle_1ps": deck.HAND_STEP, f"settle_{deck.step_for('settle') * 1e12:g}ps": deck.step_for("settle")}
+    if len(steps) != 2:
+        raise deck.RunError("the settling run's own step is 1 ps: there is nothing to compare")
+    folders = {}
+    for tag, step in steps.items():
+        folders[tag] = deck.prepare(corner, deck.ROOT / "benches" / "settle.sp", tag, settle_params(corner, fit),
+                                    core="", step=step)
+        shutil.copy(blocks.OSDI, folders[tag] / "osc.osdi")
+        mismatch.apply(folders[tag], seed)
+    deck.run_all(list(folders.values()), workers=2)
+    for tag, folder in folders.items():
+        values = settle_values(read_settle(corner, waves.read_wrdata(folder / "settle.txt")))
+        text = "".join(f"{name} = {value:.6g}\n" for name, value in values)
+        (corner.folder / f"{tag}.log").write_text(text)
+        print(f"# {tag}\n" + "".join(f"# {line}\n" for line in text.splitlines()), end="")
+    deck.report_runs()
+
+
 def mismatch_seed(corner):
     if corner.name not in SEEDS:
         raise deck.RunError(f"no mismatch seed named for corner {corner.name}")
@@ -143,7 +173,7 @@ def seed_search(corner, fit):
 def main():
     corner = deck.corner_from_env()
     deck.use_step("loop")
-    deck.NICE = 0
+    deck.NICE = 3
     started = deck.cpu_seconds()
     if RATIO not in blocks.SELECTS:
         raise deck.RunError(f"PHORX_RATIO must be one of {', '.join(map(str, blocks.SELECTS))}, not {RATIO}")
@@ -152,26 +182,36 @@ def main():
         seed_search(corner, fit)
         return
     seed = mismatch_seed(corner)
+    if os.environ.get("PHORX_SETTLE_ALONE"):
+        settle_alone(corner, fit, seed)
+        return
     point = operating.Point(fit.band, fit.vstart, RATIO * F_REF, fit.vbp0 + fit.gbuf * (fit.vstart - fit.vc0),
                             fit.kvco_ctrl(), fit.kbp)
 
-    # settling run, and the transistor timing runs beside it
+    # The settling run goes beside the whole chain of the transistor run, which
+    # starts from the transistor PFD and pumps' own zero-charge offset at the
+    # loop's bias (DR-29), not from the settling run's end.
     settle_folder = prepare_settle(corner, fit)
     mismatch.apply(settle_folder, seed)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(deck.ngspice, settle_folder, 90)
+        pump_job = pool.submit(mismatch.pump_seeds, corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO],
+                               seeds=[seed], workers=1, tag="pumpseed")
         vstart, timing, _ = transistor.start_point(corner, point, seed)
+        balance, pump_draws, _ = pump_job.result()
+        locked_offset = balance[seed]
+        # transistor run from the zero-charge offset, displaced to show the correction
+        run = transistor.run_from(corner, point, vstart, timing, locked_offset + DISPLACE, CYCLES, "loop", seed)
         settle_log, cpu_settle = settle_job.result()
     settled = read_settle(corner, waves.read_wrdata(settle_folder / "settle.txt"))
-
-    # transistor run from the settled phase, displaced to show the correction
-    run = transistor.run_from(corner, point, vstart, timing, settled.offset + DISPLACE, CYCLES, "loop", seed)
     draws = transistor.drawn(corner.folder / "loop")
     if list(draws.values()) != list(mismatch.drawn(settle_log, mismatch.PUMP_PROBES).values()):
         raise deck.RunError("the settling and transistor runs drew different offsets for the same seed")
+    if list(draws.values()) != list(pump_draws[seed].values()):
+        raise deck.RunError("the pump bench and the transistor run drew different offsets for the same seed")
     offsets = run.offsets
     locked, static_error, slope = measure.lock_state(offsets, hold=HOLD)
-    change, right_sign = correction(offsets, settled.offset)
+    change, right_sign = correction(offsets, locked_offset)
     count_ok = len(run.counts) >= CYCLES - 1 and all(count == RATIO for count in run.counts)
     window = (run.ref[-HOLD - 1], run.ref[-1])
     ripple = measure.tone_amplitude(run.data.time, run.data["xpll.vbp"], F_REF, *window)
@@ -181,7 +221,8 @@ def main():
     print(f"# settling run: transistor PFD, pumps, bias and C1 around the fitted oscillator and divider, band {fit.band}")
     for cycle, offset in enumerate(settled.offsets):
         print(f"# settle cycle {cycle:2d}  offset {offset * 1e12:8.2f} ps")
-    print(f"# transistor run: the whole loop on transistors from the settled phase plus {DISPLACE * 1e12:g} ps")
+    print(f"# transistor run: the whole loop on transistors from the PFD and pumps' zero-charge offset "
+          f"plus {DISPLACE * 1e12:g} ps")
     for cycle, offset in enumerate(offsets):
         count = run.counts[cycle] if cycle < len(run.counts) else "-"
         print(f"# loop cycle {cycle:2d}  offset {offset * 1e12:8.2f} ps  ph0 edges to the next fb {count}")
@@ -190,14 +231,11 @@ def main():
 
     deck.figure("seed", seed)
     deck.figure("band", fit.band)
-    # settling run
-    deck.figure("settle_first_offset_ps", settled.offsets[0] * 1e12)
-    deck.figure("settle_cycles", len(settled.offsets))
-    deck.figure("settle_locked", int(settled.locked))
-    deck.figure("settle_slope_ps_per_cycle", abs(settled.slope) * 1e12)
-    deck.figure("settle_offset_ps", settled.offset * 1e12)
-    deck.figure("settle_vctrl_v", settled.vctrl)
+    for name, value in settle_values(settled):
+        deck.figure(name, value)
     # transistor run
+    deck.figure("locked_offset_ps", locked_offset * 1e12)
+    deck.figure("settle_minus_locked_offset_ps", (settled.offset - locked_offset) * 1e12)
     deck.figure("vctrl_start_v", vstart)
     deck.figure("vctrl_settle_minus_release_mv", 1e3 * (settled.vctrl - timing.vctrl_release))
     deck.figure("vctrl_release_v", timing.vctrl_release)
@@ -225,6 +263,7 @@ def main():
     deck.figure("cpu_minutes_loop", run.cpu / 60)
     deck.report_runs()
     deck.figure("max_step_ps", deck.STEP * 1e12)
+    deck.figure("settle_max_step_ps", deck.step_for("settle") * 1e12)
     deck.figure("cpu_minutes", (deck.cpu_seconds() - started) / 60)
 
 

@@ -61,7 +61,7 @@ def bias_figures(corner, band):
     return gain, found["zout_1meg"], found.get("zout_100meg"), cpu
 
 
-def run_parallel(calls, workers=2):
+def run_parallel(calls, workers=4):
     """Results of the given no-argument callables, run side by side."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return [future.result() for future in [pool.submit(call) for call in calls]]
@@ -70,13 +70,14 @@ def run_parallel(calls, workers=2):
 def main():
     corner = deck.corner_from_env()
     deck.use_step("osc")
+    deck.NICE = 0
     started = deck.cpu_seconds()
     low, high = operating.window(corner)
     preset = (low + high) / 2
 
     # one run a band, released at the preset, then the vctrl and vbp steps and the window edges
     folders = [gains.prepare(corner, band, f"gain_b{band}") for band in operating.BANDS]
-    deck.run_all(folders, workers=2)
+    deck.run_all(folders, workers=4)
     records = [waves.read_wrdata(folder / "gain.txt") for folder in folders]
     readings = [gains.read_segments(corner, data) for data in records]
     unsettled = [f"band {band} {name}" for band in operating.BANDS for name in gains.unsettled(readings[band])]

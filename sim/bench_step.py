@@ -41,7 +41,7 @@ def model_response(corner, fit, step=STEP, edges=EDGES):
 def main():
     corner = deck.corner_from_env()
     deck.use_step("step")
-    deck.NICE = 4
+    deck.NICE = 2
     started = deck.cpu_seconds()
     seed = bench_loop.mismatch_seed(corner)
     fit = blocks.fit_loop(corner, [RATIO])[RATIO]

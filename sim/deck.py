@@ -149,10 +149,13 @@ def prepare(corner, deck, tag, params=None, core="xcore", step=None):
     return folder
 
 
-# Scheduling weight of a bench's runs (Unix nice). In a sign-off run every
-# bench of the three corners shares the cores; the loop bench's chain of fit,
-# settling run and transistor run is the longest, so the other benches give
-# way to it. A bench sets its own before its first run.
+# Scheduling weight of a bench's runs (Unix nice). In a sign-off run the
+# benches of the three corners share the cores, 8 at a time in the order of
+# the locked rows: osc, loop and step first, and step at ff, spacing and model
+# as slots free. Bench osc runs first and widest so that its slots free
+# early; step, whose run at ff starts last, comes next, then loop; spacing and
+# model fill the cores that are left. A bench sets its own before its first
+# run (design notes, section 9).
 NICE = 10
 
 

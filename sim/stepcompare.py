@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-# figures that the specification's rows read, a list a bench
+# figures that the specification's rows read, a list a bench, and the
+# settling run's own (make settle-check), which sets no row but is printed
 ROWS = {
     "osc": ["range_low_ghz", "range_high_ghz", "band_overlap_pct", "order_states_decoded", "release_order_ok",
             "drift_margin_pct"],
@@ -14,6 +15,7 @@ ROWS = {
     "model": ["bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"],
     "loop": ["locked", "offset_slope_ps_per_cycle", "static_phase_error_ps", "ref_spur_dbc", "power_mw"],
     "step": ["model_error_pct", "model_error_rel_pct"],
+    "settle": ["settle_locked", "settle_slope_ps_per_cycle", "settle_offset_ps", "settle_vctrl_v"],
 }
 # A time may move 0.3 ps and a percentage 0.1 points; any other figure 0.1 % of itself.
 TIME_LIMIT = 0.3
