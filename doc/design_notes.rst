@@ -629,9 +629,10 @@ model makes one band sweep, one gain run for each band that N = 14, 16 and 18
 land on, one timing and one pump-table run a ratio, and a model run with a
 still run a ratio. Benches loop and step make the band sweep, gain, timing
 and pump-table runs of their one ratio. Bench loop then runs the settling run
-beside its two timing runs, and then the transistor run. Bench step runs its
-two timing runs beside the pump bench of its seed, and then the step run and
-two short model runs. Two repeats are left. The timing run of each ratio
+beside the whole chain of its transistor run: two timing runs beside the pump
+bench of its seed, then the transistor run. Bench step runs its two timing
+runs beside the pump bench of its seed, and then the step run and two short
+model runs. Two repeats are left. The timing run of each ratio
 holds the PFD and C1 beside that ratio's divider, about 0.4 CPU minutes a run
 at 1 ps. Benches loop and step make the same fit and timing runs as each
 other, because benches share no results.
@@ -708,7 +709,10 @@ that the search lands on. Then:
   resistance and bench inverters, fb's last stage sized as the counter's
   output driver. Devices of the rings' total fins stand on the bias lines as
   their gate load.
-* Beside it, two timing runs of the whole transistor loop with the PFD held,
+* Beside the settling run, which sets no other run's start, the pump bench
+  of the seed (``pump_offset.sp``) gives the transistor PFD and pumps'
+  zero-charge offset at the loop's bias, and two timing runs of the whole
+  transistor loop with the PFD held,
   started 4 mV either side of the fitted lock point, give the start vctrl
   whose level at the end of hold is the lock point, fb's first settled edge
   from there and the ring's frequency just before the release, each by
@@ -720,8 +724,10 @@ that the search lands on. Then:
   but it is read while hold still moves vctrl and vbp lags it, so it is not
   the start's error: +2.5 MHz at tt and -1.3 MHz at ss in hand runs, where
   the fitted tuning puts the released vctrl on the lock point.
-* The transistor run starts the whole loop there with fb the settled offset
-  plus 1.5 ps behind ref, for 22 reference cycles. Lock, slope, static phase
+* The transistor run starts the whole loop there with fb the zero-charge
+  offset plus 1.5 ps behind ref, for 22 reference cycles. The bench checks
+  that the pump bench, the settling run and the transistor run drew the same
+  offsets. Lock, slope, static phase
   error, spur (vbp ripple times the fitted gain from vbp alone) and power
   come from it. Lock counts only with 16 ph0 edges between fb edges, and the
   bench prints whether the run takes back at least a quarter of the 1.5 ps
@@ -853,6 +859,21 @@ have not passed the slope test. Bench step in the same run gave 5.96 % and
 14.98 % at tt, its first sample -0.983 of the step, the transistor loop
 overshooting to 0.237 of the step against the model's 0.132.
 
+The transistor run now starts from the pump bench's zero-charge offset instead
+of the settling run's end, so that its whole chain runs beside the settling
+run (design review, DR-29, first half). At tt the two agree within 0.03 ps
+(5.39 and 5.42 ps), and the transistor run climbed nearly as before (7.74 to
+9.29 ps): 7.57 to 9.31 ps, 0.089 ps a cycle, locked, 8.82 ps, -48.4 dBc and
+9.01 mW (hand run of bench loop at tt, revision af04a22). While it climbs,
+vctrl falls 2 to 3 uV a cycle, the charge that pump 1 takes off C1 at those
+offsets by the pump bench's own slope, so the climb is the loop correcting a
+start vctrl about 60 uV above the transistor loop's lock vctrl, not a
+different lock offset. A start 0.34 mV higher, from the ring's frequency read
+before the release, peaked 13 ps above its start at tt (failure notes, section
+9), which gives that figure. The fitted tuning does not resolve 60 uV, so the
+start vctrl must come from the transistor loop's own phase slip; until then
+lock at ss and ff stays pending.
+
 11. Maximum time step
 =====================
 
@@ -979,6 +1000,60 @@ following table gives the CPU minutes of the same pairs.
      - 36.2 / 20.7
      - not run at 2 ps
      - not run at 2 ps
+
+The three benches kept at 1 ps were then run at 1.5 ps, every run of each
+at that step (``make step-check STEP_PS=1.5``), beside their 1 ps runs. The
+following table gives the figures that moved most (hand runs of ``signoff
+sim`` at revision af04a22, schematic, all pairs side by side on the shared
+cores, so their CPU minutes run high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - tt, 1 / 1.5 ps
+     - ss, 1 / 1.5 ps
+     - ff, 1 / 1.5 ps
+   * - model, bandwidth_min_mhz
+     - 9.9743 / 9.9772 (+0.03 %)
+     - 9.2740 / 9.2523 (-0.23 %)
+     - 10.660 / 10.652 (-0.08 %)
+   * - model, bandwidth_max_mhz
+     - 10.653 / 10.677 (+0.23 %)
+     - 9.5947 / 9.5779 (-0.18 %)
+     - 11.119 / 11.159 (+0.36 %)
+   * - model, phase_margin_deg
+     - 71.654 / 71.769 (+0.16 %)
+     - 73.747 / 73.566 (-0.25 %)
+     - 70.551 / 70.536 (-0.02 %)
+   * - model, CPU minutes
+     - 11.9 / 9.6
+     - 11.2 / 8.3
+     - 12.6 / 9.4
+   * - loop, ref_spur_dbc
+     - -48.446 / -48.207 (+0.49 %)
+     - not compared
+     - not compared
+   * - loop, static_phase_error_ps
+     - 8.815 / 8.968 (+0.15 ps)
+     - not compared
+     - not compared
+   * - step, model_error_pct
+     - 5.957 / 6.175 (+0.22 points)
+     - not run at 1.5 ps
+     - not run at 1.5 ps
+   * - step, model_error_rel_pct
+     - 14.98 / 15.57 (+0.59 points)
+     - not run at 1.5 ps
+     - not run at 1.5 ps
+
+At tt the loop bench's 1 ps figures are those of a lone hand run at the same
+revision, and its transistor run took 27.5 CPU minutes alone against 22.9 at
+1.5 ps beside the other runs. At ss and ff the loop bench's transistor runs at
+1.5 ps failed the lock test (0.139 and 0.160 ps a cycle) as they do at 1 ps,
+so their static phase error and spur were not printed. A row figure of each
+bench moved by more than the test allows at 1.5 ps, as at 2 ps, so the three
+keep 1 ps.
 
 The settling run of bench loop sets no other run's start, since the
 transistor run now starts from the PFD and pumps' own zero-charge offset

@@ -368,7 +368,12 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
      - Start the transistor run at the offset where the transistor PFD and
        pumps deliver no net charge at the ring's lock vctrl, or settle long
        enough to pass the slope test with a margin of 3.
-     - rows lock_all and lock_settled at ss and ff (planned, pending).
+     - rows lock_all and lock_settled at ss and ff (pending). The start
+       offset is in place: the transistor run starts from the pump bench's
+       zero-charge offset, which the settling run's end matches within
+       0.03 ps at tt. The run still climbs about 2 ps at tt, from a start
+       vctrl about 60 uV off the transistor loop's own (design notes,
+       section 10), which the fitted tuning does not resolve.
    * - DR-30
      - The sign-off run took 43 minutes and 294 CPU minutes in a fresh clone,
        86 to 88 minutes in CI, and would pass CI's limit on a smaller

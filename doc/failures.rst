@@ -449,6 +449,23 @@ runs on the schematic of the benches named.
      - Not mended: the start offset must come from the transistor loop
        itself, or the run must be longer (rows lock_all and lock_settled
        pending).
+   * - Started from the zero-charge offset of the PFD and pumps (5.39 ps at
+       tt), the transistor run still climbed from 7.57 to 9.31 ps over 22
+       cycles while vctrl fell 2 to 3 uV a cycle (hand run of bench loop at
+       tt, revision af04a22). Set instead from the ring's frequency just
+       before the release, 0.34 mV higher, the start peaked at 20.7 ps at
+       tt, and the runs at ss and ff moved by 12 and 39 ps (0.22 and 0.43 ps
+       a cycle; hand runs at all three corners).
+     - Pump 1 delivers the pump bench's charge in the loop: at 7.6 to 9.3 ps
+       it takes 0.05 to 0.08 fC a cycle off C1, as the bench's slope
+       predicts. The offset climbs because the start vctrl is off the
+       transistor loop's own lock vctrl; a start error of 0.34 mV gives a
+       13 ps peak, so the 2 ps climb at tt is a start about 60 uV high,
+       below what the fitted tuning resolves. The frequency read while hold
+       still pulls vctrl points the wrong way (+2.6 MHz at tt).
+     - Not mended: the start vctrl must come from the transistor loop's own
+       phase slip, or the run must settle longer (rows lock_all and
+       lock_settled pending). The frequency start was not kept.
    * - The osc bench at ff passed its 60-minute limit in the sign-off run.
      - At nice 10 it gives way to the three loop benches for most of the run.
      - Its limit is 110 minutes, model and spacing 80. At 2 ps the osc bench
@@ -480,6 +497,14 @@ fresh-clone CI runs of revisions 193005e and baecfb2.
        figures held within 0.1 %, run at 2 ps (design notes, section 11).
        The sign-off run then takes 58.9 to 60.8 minutes, so ci_time stays
        pending.
+   * - At a 1.5 ps step the model bench's bandwidth and margin moved 0.16 to
+       0.36 % at one corner or more, the loop bench's spur 0.49 % at tt and
+       the step bench's agreement 0.22 and 0.59 points at tt (hand runs at
+       revision af04a22).
+     - As at 2 ps: the step's error reaches the small differences that these
+       figures are read from.
+     - The three benches keep 1 ps (design notes, section 11), and ci_time
+       stays pending.
    * - The first fresh-clone CI run failed three tests of ``sim/cpu.py``.
      - Their input folder was named ``spec``, which ``.gitignore`` ignores
        for the sign-off run's outputs, so the clone lacked the files.
