@@ -639,11 +639,12 @@ other, because benches share no results.
 
 The following table gives the CPU minutes of each bench at each corner, and
 those of its whole-loop, whole-core and settling runs with the nanoseconds
-they simulate, from the fresh-clone CI run of revision 193005e, with every bench
+they simulate, from the fresh-clone CI run of revision dde3c5e, with every bench
 of the three corners sharing 8 cores. CI prints the same table at its end
 (``sim/cpu.py``). A whole-loop run holds every analog block on transistors, a
 whole-core run the oscillator with its bias, converters, release and divider.
-The skew run sets its own stop time, so its 10 ns are not counted.
+The skew run sets its own stop time, so its 10 ns are not counted. The
+settling run is at its own 2 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -654,45 +655,51 @@ The skew run sets its own stop time, so its 10 ns are not counted.
      - whole core, CPU minutes / ns
      - settling run, CPU minutes / ns
    * - osc, 2 ps
-     - 17.5 / 16.5 / 19.1
+     - 18.0 / 17.5 / 19.8
      - none
-     - 17.5 / 137, 16.5 / 137, 19.0 / 137
+     - 18.0 / 137, 17.5 / 137, 19.8 / 137
      - none
    * - spacing, 2 ps
-     - 6.3 / 6.3 / 6.7
+     - 6.5 / 6.2 / 6.1
      - none
-     - 6.3 / 58, 6.3 / 58, 6.7 / 58
+     - 6.4 / 58, 6.2 / 58, 6.1 / 58
      - none
    * - model, 1 ps
-     - 12.9 / 11.4 / 13.0
+     - 12.5 / 11.0 / 12.3
      - none
-     - 9.3 / 46, 8.2 / 46, 9.2 / 46
+     - 9.5 / 46, 8.2 / 46, 9.1 / 46
      - none
    * - loop, 1 ps
-     - 57.0 / 52.0 / 58.1
-     - 35.9 / 114, 31.3 / 114, 37.0 / 114
-     - 5.2 / 24, 4.7 / 24, 5.3 / 24
-     - 15.2 / 294, 15.4 / 294, 14.9 / 294
+     - 50.9 / 46.3 / 54.5
+     - 34.9 / 111, 30.1 / 110, 37.8 / 111
+     - 5.1 / 24, 4.8 / 24, 5.5 / 24
+     - 8.6 / 294, 8.9 / 294, 8.6 / 294
    * - step, 1 ps
-     - 42.1 / 38.0 / 42.1
-     - 34.3 / 110, 30.7 / 110, 34.5 / 110
-     - 5.2 / 24, 4.7 / 24, 4.7 / 24
+     - 41.4 / 35.2 / 42.7
+     - 33.6 / 107, 28.1 / 106, 35.3 / 107
+     - 5.3 / 24, 4.6 / 24, 4.8 / 24
      - none
 
-The sign-off run took 60.8 minutes of wall time and 399 CPU minutes, against
-85.7 minutes and 586 CPU minutes for the run of revision c43d7b8, which took
-the step bench at tt alone. The step bench now runs at every corner. The
+The sign-off run took 53.7 minutes of wall time and 381 CPU minutes, against
+60.8 minutes and 399 CPU minutes for the run of revision 193005e. Three
+changes made the difference: the KLU solver, timing runs that end just after
+fb's first settled edge, and the loop bench's settling run at 2 ps beside the
+chain of its transistor run instead of ahead of it (section 11). The
 sign-off run gives each bench of each corner one of the 8 cores' slots in the
 order of the rows of the locked limits and starts a waiting bench whenever a
-slot frees, so the osc, loop and step benches start first. Bench loop's runs
-keep the normal scheduling weight, bench step runs at nice 4 and the rest at
-nice 10. The loop bench's chain of fit, settling run and 22-cycle transistor
-run sets the wall time, and at 1 ps it took 52 minutes of wall time (56 CPU
-minutes) in a hand run at tt beside other benches. The 45-minute aim therefore
-waits on a cheaper loop bench, such as a transistor run that starts at its
-own lock point beside the settling run (design review, DR-29), and the row
-ci_time stays pending. The whole loop costs about 19 CPU seconds a simulated
-nanosecond at 1 ps in this run, and the settling run about 3.1.
+slot frees, so osc, loop and step at tt and ss start first, and step at ff,
+spacing and model as slots free. Bench osc runs at nice 0 with four runs side
+by side, so that its slots free early (it ended at 9 to 10 minutes, against
+22 to 25 in the run of 193005e); step runs at nice 2, loop at nice 3, and
+spacing and model at nice 10. The loop and step benches at tt and ff then set
+the wall time: they ended between 45 and 54 minutes. Hand runs of the same
+benches alone cost less CPU than in the sign-off run (loop at tt 44.4 against
+50.9 CPU minutes, its transistor run 27.5 against 30.5), since the runs
+slow each other on the shared cores. With model, loop and step held at 1 ps
+by the step test (section 11) and the loop bench's transistor run held at 22
+cycles by its start error (section 10), the 45-minute aim is not met and the
+row ci_time stays pending. The whole loop costs about 19 CPU seconds a
+simulated nanosecond at 1 ps in this run, and the settling run about 1.8.
 
 10. Transistor loop by two runs
 ===============================

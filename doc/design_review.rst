@@ -387,8 +387,11 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        Benches osc and spacing run at 2 ps; model, loop and step keep 1 ps,
        because a row figure of each moved by more than 0.1 % at 2 ps, so the
        45-minute wall time is not met: 60.8 minutes and 399 CPU minutes with
-       the step bench at every corner (fresh-clone CI run of 193005e,
-       pending ci_time).
+       the step bench at every corner (fresh-clone CI run of 193005e), then
+       53.7 minutes and 381 CPU minutes with KLU, shorter timing runs and
+       the settling run at 2 ps beside the transistor run's chain
+       (dde3c5e); model, loop and step also moved by more than the test
+       allows at 1.5 ps (pending ci_time).
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded

@@ -31,9 +31,8 @@ pre-layout design on predictive models.
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
-from hand runs of `signoff sim` at revision 02225d7 (section 11 of the design
-notes), and the fresh-clone run of `.ci/run` at revision 193005e gave the same
-figures; CI repeats them on every landing. The osc and spacing benches
+from the fresh-clone run of `.ci/run` at revision dde3c5e; CI repeats them on
+every landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -46,15 +45,15 @@ that are not met or not built stand in `signoff/pending` with their reason.
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | phase_spacing | at most 2.0 ps | 3.49 ps at tt, 4.81 ps at ss, 3.84 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 (slope 0.085 ps a cycle) | loop bench, tt, transistor run, schematic | met |
+| lock_tt | locked | 1 (slope 0.089 ps a cycle) | loop bench, tt, transistor run, schematic | met |
 | lock_all | locked at every corner | 1 at tt, 0 at ss and ff | loop bench, tt ss ff, transistor run, schematic | pending |
-| lock_settled | at most 0.1 ps a cycle | 0.085 (tt), 0.130 (ss), 0.157 (ff) | loop bench, transistor run, schematic | pending |
-| static_phase_error | at most 20 ps | 8.81 ps at tt, worst mismatch seed; at ss and ff not printed, since those runs fail the lock test (unsettled readings 17.19 and 1.66 ps; the settling runs end at 22.40 and -5.07 ps) | loop bench, transistor run, schematic | pending (ss, ff) |
-| ref_spur | at most -32 dBc | -48.4 dBc at tt; at ss and ff not printed (unsettled readings -56.2 and -46.7 dBc) | loop bench, transistor run, schematic | pending (ss, ff) |
+| lock_settled | at most 0.1 ps a cycle | 0.089 (tt), 0.148 (ss), 0.168 (ff) | loop bench, transistor run, schematic | pending |
+| static_phase_error | at most 20 ps | 8.82 ps at tt, worst mismatch seed; at ss and ff not printed, since those runs fail the lock test (unsettled readings 17.26 and 1.69 ps; the settling runs end at 22.41 and -5.15 ps) | loop bench, transistor run, schematic | pending (ss, ff) |
+| ref_spur | at most -32 dBc | -48.4 dBc at tt; at ss and ff not printed (unsettled readings -56.1 and -46.7 dBc) | loop bench, transistor run, schematic | pending (ss, ff) |
 | power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic | met |
 | model_agreement | at most 20 % | 5.96 % (tt), 9.18 % (ss), 11.35 % (ff) | step bench, schematic against the model | met |
-| model_agreement_relative | at most 20 % | 14.98 % (tt), 23.01 % (ss), 26.64 % (ff) | step bench, schematic against the model | pending (ss, ff) |
-| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.13 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
+| model_agreement_relative | at most 20 % | 14.98 % (tt), 23.01 % (ss), 26.63 % (ff) | step bench, schematic against the model | pending (ss, ff) |
+| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.12 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
 | phase_margin | at least 55 deg | 70.6 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
 | lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
@@ -76,8 +75,8 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
-| CPU minutes a corner, tt / ss / ff | osc 17.5 / 16.5 / 19.1, spacing 6.3 / 6.3 / 6.7, model 12.9 / 11.4 / 13.0, loop 57.0 / 52.0 / 58.1, step 42.1 / 38.0 / 42.1 | `.ci/run` in a fresh clone of 193005e, 8 cores shared |
-| whole sign-off run | 60.8 minutes of wall time on 8 cores (399 CPU minutes), the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in a fresh clone of 193005e |
+| CPU minutes a corner, tt / ss / ff | osc 18.0 / 17.5 / 19.8, spacing 6.5 / 6.2 / 6.1, model 12.5 / 11.0 / 12.3, loop 50.9 / 46.3 / 54.5, step 41.4 / 35.2 / 42.7 | `.ci/run` in a fresh clone of dde3c5e, 8 cores shared |
+| whole sign-off run | 53.7 minutes of wall time on 8 cores (381 CPU minutes), the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in a fresh clone of dde3c5e |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs named above at tt (osc bench at 2 ps, loop and step benches at
