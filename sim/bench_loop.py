@@ -193,13 +193,10 @@ def main():
     # loop's bias (DR-29), not from the settling run's end.
     settle_folder = prepare_settle(corner, fit)
     mismatch.apply(settle_folder, seed)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settle_job = pool.submit(deck.ngspice, settle_folder, 90)
-        pump_job = pool.submit(mismatch.pump_seeds, corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO],
-                               seeds=[seed], workers=1, tag="pumpseed")
-        vstart, timing, _ = transistor.start_point(corner, point, seed)
-        balance, pump_draws, _ = pump_job.result()
-        locked_offset = balance[seed]
+        vstart, timing, locked_offset, pump_draws = transistor.start_in_lock(corner, point, RATIO,
+                                                                             blocks.SELECTS[RATIO], seed)
         # transistor run from the zero-charge offset, displaced to show the correction
         run = transistor.run_from(corner, point, vstart, timing, locked_offset + DISPLACE, CYCLES, "loop", seed)
         settle_log, cpu_settle = settle_job.result()
@@ -207,7 +204,7 @@ def main():
     draws = transistor.drawn(corner.folder / "loop")
     if list(draws.values()) != list(mismatch.drawn(settle_log, mismatch.PUMP_PROBES).values()):
         raise deck.RunError("the settling and transistor runs drew different offsets for the same seed")
-    if list(draws.values()) != list(pump_draws[seed].values()):
+    if list(draws.values()) != list(pump_draws.values()):
         raise deck.RunError("the pump bench and the transistor run drew different offsets for the same seed")
     offsets = run.offsets
     locked, static_error, slope = measure.lock_state(offsets, hold=HOLD)

@@ -1,9 +1,7 @@
 # =============================================================================
 # bench_step.py  Phase step on the transistor loop and on the model, bench step
 # =============================================================================
-import concurrent.futures
-
-from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, mismatch, operating, transistor, waves
+from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, operating, transistor, waves
 
 F_REF = loopmodel.F_REF
 RATIO = 16
@@ -49,16 +47,11 @@ def main():
                             fit.kvco_ctrl(), fit.kbp)
 
     # the locked offset of the seed from the PFD and pumps at the loop's bias, beside the timing runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pump_job = pool.submit(mismatch.pump_seeds, corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO],
-                               seeds=[seed], workers=1, tag="pumpseed")
-        vstart, timing, _ = transistor.start_point(corner, point, seed)
-        offsets, draws, _ = pump_job.result()
-    locked_offset = offsets[seed]
+    vstart, timing, locked_offset, draws = transistor.start_in_lock(corner, point, RATIO, blocks.SELECTS[RATIO], seed)
 
     # the transistor loop in lock, the reference a step later from its first compared edge
     run = transistor.run_from(corner, point, vstart, timing, locked_offset - STEP, EDGES + 1, "step", seed)
-    if list(transistor.drawn(corner.folder / "step").values()) != list(draws[seed].values()):
+    if list(transistor.drawn(corner.folder / "step").values()) != list(draws.values()):
         raise deck.RunError("the pump bench and the transistor run drew different offsets for the same seed")
     measured = transistor_response(run.offsets, locked_offset)
     modelled, cpu_model = model_response(corner, fit)

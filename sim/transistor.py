@@ -125,6 +125,18 @@ def start_point(corner, point, seed=None):
     return start, timing, low
 
 
+def start_in_lock(corner, point, ratio, selects, seed):
+    """(start vctrl, timing, zero-charge offset, drawn offsets) of a run started in lock: start_point's two
+    timing runs beside the pump bench of the seed, which gives the transistor PFD and pumps' zero-charge
+    offset at the loop's bias (point.vctrl)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        pump_job = pool.submit(mismatch.pump_seeds, corner, point.band, point.vctrl, ratio, selects,
+                               seeds=[seed], workers=1, tag="pumpseed")
+        vstart, timing, _ = start_point(corner, point, seed)
+        offsets, draws, _ = pump_job.result()
+    return vstart, timing, offsets[seed], draws[seed]
+
+
 def counts_per_cycle(corner, data, fb):
     """Rising edges of ph0 between each pair of fb edges."""
     ph0 = measure.crossings(data.time, data["ph0"], corner.vdd / 2, "rise")
