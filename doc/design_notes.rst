@@ -681,7 +681,11 @@ settling run is at its own 2 ps step.
      - none
 
 The sign-off run took 53.7 minutes of wall time and 381 CPU minutes, against
-60.8 minutes and 399 CPU minutes for the run of revision 193005e. Three
+60.8 minutes and 399 CPU minutes for the run of revision 193005e. The
+fresh-clone CI run of revision 6087d53, whose benches differ only in where the
+start in lock is written, gave every row figure the same and took 59.2
+minutes and 417 CPU minutes: the same runs cost up to 10 % more CPU from one
+run of the whole sign-off to the next on these shared cores. Three
 changes made the difference: the KLU solver, timing runs that end just after
 fb's first settled edge, and the loop bench's settling run at 2 ps beside the
 chain of its transistor run instead of ahead of it (section 11). The

@@ -76,7 +76,7 @@ Other figures of the same runs follow.
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
 | CPU minutes a corner, tt / ss / ff | osc 18.0 / 17.5 / 19.8, spacing 6.5 / 6.2 / 6.1, model 12.5 / 11.0 / 12.3, loop 50.9 / 46.3 / 54.5, step 41.4 / 35.2 / 42.7 | `.ci/run` in a fresh clone of dde3c5e, 8 cores shared |
-| whole sign-off run | 53.7 minutes of wall time on 8 cores (381 CPU minutes), the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in a fresh clone of dde3c5e |
+| whole sign-off run | 53.7 minutes of wall time on 8 cores (381 CPU minutes) at dde3c5e and 59.2 minutes (417 CPU minutes) at 6087d53, the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in fresh clones of dde3c5e and 6087d53 |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs named above at tt (osc bench at 2 ps, loop and step benches at
