@@ -11,7 +11,7 @@
 .include parents.spice
 
 * run settings, overridden by params.spice
-.param band0=1 band1=1 band2=0 sel0=1 sel1=0 vloop=0.35
+.param band0=1 band1=1 band2=0 sel0=1 sel1=0 vloop=0.35 vloopbp=0.35
 .param step=20p tr=20p
 .include params.spice
 .csparam delay={step}
@@ -19,8 +19,8 @@
 * -----------------------------------------------------------------------------
 * Supply, bias block and static controls
 * -----------------------------------------------------------------------------
-* The bias block is held at the loop's point with hold low. Pump 2 drives the
-* block's own vbp, loaded with 1 pF for the ring load gates.
+* The bias block is held at the loop's point with hold low, its vbp loaded
+* with 1 pF for the ring load gates.
 vdd   vdd  0 pwl(0 0 100p {vdd})
 vloop vls  0 {vloop}
 rloop vls  vctrl_bias 10k
@@ -77,11 +77,14 @@ xfbb  fbs  fb  vdd 0 clkbuf
 * Detector and pumps
 * -----------------------------------------------------------------------------
 * As in the PLL top, the detector's UP drives the pumps' sink inputs. Pump 1
-* works into vctrl held at the loop's point, and the source's current is the
-* pump's net charge.
+* works into vctrl held at the loop's point and pump 2 into vbp held at the
+* loop's level; each holding source's current is its pump's net charge.
+* Pump 2's charge at pump 1's zero-charge offset is a DC current into vbp in
+* the locked loop, which moves the loop's own lock vctrl (DR-29).
 xpfd  ref fb hold up upb dn dnb win vdd 0 pfd
-xcp   dn dnb up upb vbn sel0 sel1 vctrl vbp vdd 0 cp
+xcp   dn dnb up upb vbn sel0 sel1 vctrl vbpheld vdd 0 cp
 vctrl vctrl 0 {vloop}
+vbph  vbpheld 0 {vloopbp}
 
 * The run starts from zero with the supply ramped, because the PFD's dynamic
 * nodes have no unique operating point. The window-centre divider of the bias
@@ -99,19 +102,28 @@ let qcheck = 1e30
 let qlag = 1e30
 let qlead = 1e30
 let level = 1e30
+let q2zero = 1e30
+let q2lag = 1e30
+let q2lead = 1e30
 meas tran qsettle integ i(vctrl) from=16n to=20n
 meas tran qzero   integ i(vctrl) from=20n to=24n
 meas tran qlag    integ i(vctrl) from=24n to=28n
 meas tran qlead   integ i(vctrl) from=28n to=32n
 meas tran qcheck  integ i(vctrl) from=32n to=36n
 meas tran level   avg v(vbn) from=20n to=36n
-let results = vector(6)
+meas tran q2zero  integ i(vbph) from=20n to=24n
+meas tran q2lag   integ i(vbph) from=24n to=28n
+meas tran q2lead  integ i(vbph) from=28n to=32n
+let results = vector(9)
 let results[0] = qsettle
 let results[1] = qzero
 let results[2] = qlag
 let results[3] = qlead
 let results[4] = qcheck
 let results[5] = level
+let results[6] = q2zero
+let results[7] = q2lag
+let results[8] = q2lead
 if vecmax(abs(results)) > 1e29
   echo "pump_offset_measure_failed = 1"
 else
@@ -129,6 +141,9 @@ else
   let lead_fc = lead*1e15
   let current_ua = slope*1e6
   let offset_ps = offset*1e12
+  let slope2 = (q2lead - q2lag)/(2*delay)
+  let q2locked_fc = (q2zero - slope2*offset)*1e15
+  let slope2_ua = slope2*1e6
   echo "pump_vbn = $&level"
   echo "pump_charge_settle_fc = $&settle_fc"
   echo "pump_charge_zero_fc = $&zero_fc"
@@ -137,6 +152,8 @@ else
   echo "pump_charge_lead_fc = $&lead_fc"
   echo "pump_slope_ua = $&current_ua"
   echo "pump_offset_ps = $&offset_ps"
+  echo "pump2_slope_ua = $&slope2_ua"
+  echo "pump2_charge_locked_fc = $&q2locked_fc"
 end
 print @n.xcp.nref[delvtrand] @n.xpfd.nrqp[delvtrand]
 echo PHORX_RUN_COMPLETE

@@ -162,7 +162,8 @@ def mismatch_seed(corner):
 
 def seed_search(corner, fit):
     """The static phase error of every seed of the PFD and pumps at the loop's bias, for make seeds."""
-    offsets, draws, worst = mismatch.pump_seeds(corner, fit.band, fit.vstart, RATIO, blocks.SELECTS[RATIO])
+    vbp = fit.vbp0 + fit.gbuf * (fit.vstart - fit.vc0)
+    offsets, draws, worst, _ = mismatch.pump_seeds(corner, fit.band, fit.vstart, vbp, RATIO, blocks.SELECTS[RATIO])
     for seed in sorted(offsets):
         print(f"# seed {seed}  static phase error {offsets[seed] * 1e12:+7.2f} ps  "
               + "  ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in draws[seed].items()))
@@ -195,8 +196,8 @@ def main():
     mismatch.apply(settle_folder, seed)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settle_job = pool.submit(deck.ngspice, settle_folder, 90)
-        vstart, timing, locked_offset, pump_draws = transistor.start_in_lock(corner, point, RATIO,
-                                                                             blocks.SELECTS[RATIO], seed)
+        vstart, timing, locked_offset, pump_draws, shift, kick = transistor.start_in_lock(
+            corner, point, RATIO, blocks.SELECTS[RATIO], seed, fit.rz)
         # transistor run from the zero-charge offset, displaced to show the correction
         run = transistor.run_from(corner, point, vstart, timing, locked_offset + DISPLACE, CYCLES, "loop", seed)
         settle_log, cpu_settle = settle_job.result()
@@ -233,6 +234,8 @@ def main():
     # transistor run
     deck.figure("locked_offset_ps", locked_offset * 1e12)
     deck.figure("settle_minus_locked_offset_ps", (settled.offset - locked_offset) * 1e12)
+    deck.figure("lock_shift_uv", shift * 1e6)
+    deck.figure("release_kick_uv", kick * 1e6)
     deck.figure("vctrl_start_v", vstart)
     deck.figure("vctrl_settle_minus_release_mv", 1e3 * (settled.vctrl - timing.vctrl_release))
     deck.figure("vctrl_release_v", timing.vctrl_release)

@@ -47,10 +47,13 @@ def main():
                             fit.kvco_ctrl(), fit.kbp)
 
     # the locked offset of the seed from the PFD and pumps at the loop's bias, beside the timing runs
-    vstart, timing, locked_offset, draws = transistor.start_in_lock(corner, point, RATIO, blocks.SELECTS[RATIO], seed)
+    vstart, timing, locked_offset, draws, shift, kick = transistor.start_in_lock(corner, point, RATIO,
+                                                                          blocks.SELECTS[RATIO], seed, fit.rz)
 
-    # the transistor loop in lock, the reference a step later from its first compared edge
-    run = transistor.run_from(corner, point, vstart, timing, locked_offset - STEP, EDGES + 1, "step", seed)
+    # the transistor loop in lock, the reference a step later from its first compared edge; the
+    # last of the EDGES compared edges comes EDGES - 1 cycles after the first, and the run ends
+    # 0.5 ns after it
+    run = transistor.run_from(corner, point, vstart, timing, locked_offset - STEP, EDGES - 1, "step", seed)
     if list(transistor.drawn(corner.folder / "step").values()) != list(draws.values()):
         raise deck.RunError("the pump bench and the transistor run drew different offsets for the same seed")
     measured = transistor_response(run.offsets, locked_offset)
@@ -66,6 +69,8 @@ def main():
     deck.figure("band", fit.band)
     deck.figure("step_ps", STEP * 1e12)
     deck.figure("locked_offset_ps", locked_offset * 1e12)
+    deck.figure("lock_shift_uv", shift * 1e6)
+    deck.figure("release_kick_uv", kick * 1e6)
     # the ring over the 1.5 ns before the release, while hold still moves vctrl and vbp lags it
     deck.figure("hold_ring_error_mhz", (timing.freq_release - F_REF * RATIO) / 1e6)
     deck.figure("first_error_steps", measured[0])

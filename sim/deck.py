@@ -119,8 +119,9 @@ def behavioural():
     return swaps
 
 
-def prepare(corner, deck, tag, params=None, core="xcore", step=None):
-    """A run folder holding header, cells, parents, params, initial conditions and the deck, ready for ngspice."""
+def prepare(corner, deck, tag, params=None, core="xcore", step=None, settled_vmid=True):
+    """A run folder holding header, cells, parents, params, initial conditions and the deck, ready for ngspice.
+    With settled_vmid, the bias block's vmid starts where the supply ramp leaves it at its settled level."""
     folder = corner.folder / tag
     if folder.exists():
         shutil.rmtree(folder)
@@ -141,12 +142,51 @@ def prepare(corner, deck, tag, params=None, core="xcore", step=None):
     # decks that take mismatch include seed.spice first; without draws it holds no seed
     (folder / "seed.spice").write_text("* no mismatch drawn\n")
 
-    # the window-centre divider of the transistor bias settles in 100 ns, so it starts settled
+    # the window-centre divider of the transistor bias settles in 100 ns, so it
+    # starts where the supply ramp leaves it at its settled level, vdd/2
     vmid = f"{core}.xbias.vmid" if core else "xbias.vmid"
-    initial = "" if "bias" in behavioural() else f".ic v({vmid})={{vdd/2}}\n"
+    initial = ""
+    if "bias" not in behavioural() and settled_vmid:
+        initial = f".ic v({vmid})={{vdd/2+{vmid_ramp_shift(corner):.6e}}}\n"
     (folder / "initial.spice").write_text(initial)
     (folder / "deck.sp").write_text(text)
     return folder
+
+
+# =============================================================================
+# vmid after the supply ramp
+# =============================================================================
+# While the supply ramps from zero in 200 ps, the bias block's 50 kOhm divider
+# pulls vmid about 0.2 mV below vdd/2, and its 2 pF bring it back in 100 ns:
+# vmid moves the tails and vbp at 0.8 of vctrl's gain, so the ring drifts by
+# about 1.5 MHz over the first hundreds of ns (DR-29). A bias block alone on
+# the same ramp (vmid_ramp.sp) gives the drop at the corner, once a process;
+# every core deck starts vmid that far above vdd/2.
+RAMP_READ = 1e-9
+_vmid_shift = {}
+_vmid_lock = threading.Lock()
+
+
+def read_vmid_ramp(text, vdd):
+    """vdd/2 less vmid after the ramp, from the vmid ramp deck's log; a failed or missing measure fails."""
+    found = measures(text)
+    if "vmid_ramp_measure_failed" in found or "vmid_ramped" not in found:
+        raise RunError("the vmid ramp deck gave no vmid")
+    shift = vdd / 2 - found["vmid_ramped"]
+    if not 0 <= shift < 2e-3:
+        raise RunError(f"vmid sits {shift * 1e3:.3f} mV below vdd/2 after the ramp, outside 0 to 2 mV")
+    return shift
+
+
+def vmid_ramp_shift(corner):
+    """The drop of vmid below vdd/2 that the supply ramp leaves at the corner, run once a process."""
+    with _vmid_lock:
+        if corner.name not in _vmid_shift:
+            folder = prepare(corner, ROOT / "benches" / "vmid_ramp.sp", "vmid_ramp",
+                             {"tread": f"{RAMP_READ:.6e}"}, core="", step=HAND_STEP, settled_vmid=False)
+            text, _ = ngspice(folder, minutes=5)
+            _vmid_shift[corner.name] = read_vmid_ramp(text, corner.vdd)
+        return _vmid_shift[corner.name]
 
 
 # Scheduling weight of a bench's runs (Unix nice). In a sign-off run the

@@ -86,10 +86,21 @@ def pump_offset(text):
     return found["pump_offset_ps"] * 1e-12
 
 
-def pump_seeds(corner, band, vloop, ratio, selects, seeds=SEEDS, workers=4, tag="pumpseed"):
-    """({seed: static phase error}, {seed: drawn offsets}, worst seed) of the PFD and pumps at the loop's bias."""
+def pump2_charge(text):
+    """Pump 2's net charge a cycle in coulombs at pump 1's zero-charge offset, from the pump offset deck's log;
+    a failed or missing measure fails."""
+    found = deck.measures(text)
+    if "pump_offset_measure_failed" in found or "pump2_charge_locked_fc" not in found:
+        raise deck.RunError("the pump offset bench gave no charge of pump 2")
+    return found["pump2_charge_locked_fc"] * 1e-15
+
+
+def pump_seeds(corner, band, vloop, vbp, ratio, selects, seeds=SEEDS, workers=4, tag="pumpseed"):
+    """({seed: static phase error}, {seed: drawn offsets}, worst seed, {seed: pump 2's charge a cycle there})
+    of the PFD and pumps at the loop's bias: vctrl at vloop, pump 2's output at vbp."""
     sel0, sel1 = selects
-    params = operating.band_params(band) | {"sel0": sel0, "sel1": sel1, "vloop": f"{vloop:.5f}"}
+    params = operating.band_params(band) | {"sel0": sel0, "sel1": sel1, "vloop": f"{vloop:.5f}",
+                                            "vloopbp": f"{vbp:.5f}"}
     folders = {}
     for seed in seeds:
         folder = deck.prepare(corner, deck.ROOT / "benches" / "pump_offset.sp", f"{tag}{seed}", params, core="")
@@ -98,4 +109,5 @@ def pump_seeds(corner, band, vloop, ratio, selects, seeds=SEEDS, workers=4, tag=
     logs = deck.run_all(list(folders.values()), workers=workers)
     offsets = {seed: pump_offset(logs[folder][0]) for seed, folder in folders.items()}
     draws = {seed: drawn(logs[folder][0], PUMP_PROBES) for seed, folder in folders.items()}
-    return offsets, draws, worst_offset_seed(offsets, seeds)
+    charges = {seed: pump2_charge(logs[folder][0]) for seed, folder in folders.items()}
+    return offsets, draws, worst_offset_seed(offsets, seeds), charges

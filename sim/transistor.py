@@ -113,28 +113,71 @@ def interpolate(low, high, start_low, start_high, locked):
     return start, timing
 
 
-def start_point(corner, point, seed=None):
-    """The start vctrl whose level at the end of hold is the fitted lock point (point.vctrl), and the timing
-    of a run from it, from two timing runs side by side that bracket it, and the lower of the two."""
-    locked = point.vctrl
-    starts = (locked - BRACKET, locked + BRACKET)
+def timing_pair(corner, point, seed=None):
+    """Two timing runs side by side, started BRACKET either side of the fitted lock point (point.vctrl):
+    (low run, high run, their starts)."""
+    starts = (point.vctrl - BRACKET, point.vctrl + BRACKET)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(lambda pair: timing_run(corner, point, pair[0], pair[1], seed),
                              zip(starts, ("timing_low", "timing_high")))
-    start, timing = interpolate(low, high, *starts, locked)
-    return start, timing, low
+    return low, high, starts
 
 
-def start_in_lock(corner, point, ratio, selects, seed):
-    """(start vctrl, timing, zero-charge offset, drawn offsets) of a run started in lock: start_point's two
-    timing runs beside the pump bench of the seed, which gives the transistor PFD and pumps' zero-charge
-    offset at the loop's bias (point.vctrl)."""
+def lock_shift(charge, rz, kbp, kvco_ctrl):
+    """Shift of the transistor loop's own lock vctrl from the fitted tuning's lock point. Pump 2's net charge a
+    cycle at pump 1's zero-charge offset is a DC current into vbp's output resistance rz; vbp moves by
+    charge F_REF rz, the ring by kbp times that, and vctrl makes it up through kvco_ctrl."""
+    if kvco_ctrl == 0 or rz <= 0:
+        raise measure.MeasureError(f"no lock shift from kvco_ctrl {kvco_ctrl:g} Hz/V and rz {rz:g} Ohm")
+    return -kbp * charge * F_REF * rz / kvco_ctrl
+
+
+def read_release_kick(text):
+    """vctrl's step in volts when hold ends, from the release kick deck's log; a failed or missing measure fails."""
+    found = deck.measures(text)
+    if "release_kick_measure_failed" in found or "release_kick_uv" not in found:
+        raise deck.RunError("the release kick bench gave no step of vctrl")
+    kick = found["release_kick_uv"] * 1e-6
+    if abs(kick) > 1e-3:
+        raise deck.RunError(f"vctrl stepped {kick * 1e3:.3f} mV when hold ended, beyond 1 mV")
+    return kick
+
+
+def release_kick(corner, point, selects, seed):
+    """(vctrl's step when hold ends, drawn offsets): the charge that the bias block's preset switches and the
+    PFD leave on C1 as hold falls, from the blocks of the top with the seed's draws and no clocks."""
+    sel0, sel1 = selects
+    params = operating.band_params(point.band) | {"sel0": sel0, "sel1": sel1, "vstart": f"{point.vctrl:.6f}"}
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "release_kick.sp", "kick", params, core="")
+    mismatch.apply(folder, seed)
+    text, _ = deck.ngspice(folder, minutes=10)
+    return read_release_kick(text), mismatch.drawn(text, mismatch.PUMP_PROBES)
+
+
+def start_in_lock(corner, point, ratio, selects, seed, rz):
+    """(start vctrl, timing, zero-charge offset, drawn offsets, lock shift) of a run started in lock.
+
+    The pump bench of the seed gives the transistor PFD and pumps' zero-charge
+    offset at the loop's bias, and pump 2's charge a cycle there, which moves
+    the loop's own lock vctrl from the fitted point (lock_shift). Beside it,
+    two timing runs bracket the start whose vctrl at the end of hold is that
+    lock vctrl, and give the timing of a run from it by interpolation. When
+    hold falls, its switches step vctrl (release_kick), so the run's vctrl at
+    the end of hold is the lock vctrl less that step."""
+    def blocks_of_seed():
+        pumps = mismatch.pump_seeds(corner, point.band, point.vctrl, point.vbp, ratio, selects,
+                                    seeds=[seed], workers=1, tag="pumpseed")
+        return pumps, release_kick(corner, point, selects, seed)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        pump_job = pool.submit(mismatch.pump_seeds, corner, point.band, point.vctrl, ratio, selects,
-                               seeds=[seed], workers=1, tag="pumpseed")
-        vstart, timing, _ = start_point(corner, point, seed)
-        offsets, draws, _ = pump_job.result()
-    return vstart, timing, offsets[seed], draws[seed]
+        blocks_job = pool.submit(blocks_of_seed)
+        low, high, starts = timing_pair(corner, point, seed)
+        (offsets, draws, _, charges), (kick, kick_draws) = blocks_job.result()
+    if list(kick_draws.values()) != list(draws[seed].values()):
+        raise deck.RunError("the pump bench and the release kick bench drew different offsets for the same seed")
+    shift = lock_shift(charges[seed], rz, point.kvco_vbp, point.kvco_ctrl)
+    vstart, timing = interpolate(low, high, *starts, point.vctrl + shift - kick)
+    return vstart, timing, offsets[seed], draws[seed], shift, kick
 
 
 def counts_per_cycle(corner, data, fb):

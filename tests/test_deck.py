@@ -1,6 +1,8 @@
 # =============================================================================
 # test_deck.py  Run settings that every run folder receives
 # =============================================================================
+import types
+
 import pytest
 
 from sim import deck
@@ -49,3 +51,26 @@ def test_simulated_time_from_log_end(tmp_path):
     assert deck.simulated_time(tmp_path, log) == pytest.approx(7.5613e-9)
     # no params and no end line: the deck sets its own stop
     assert deck.simulated_time(tmp_path / "none") is None
+
+
+def test_vmid_ramp_known_answer_and_failures():
+    # vmid 0.197 mV under vdd/2 after the ramp (tt hand run): it starts that far above
+    assert deck.read_vmid_ramp("vmid_ramped         =  3.498030e-01 at=  1.000000e-09\n", 0.7) == pytest.approx(0.197e-3)
+    assert deck.read_vmid_ramp("vmid_ramped         =  3.148030e-01 at=  1.000000e-09\n", 0.63) == pytest.approx(0.197e-3)
+    for text in ("vmid_ramp_measure_failed = 1\n", "", "vmid_ramped = 0.35x\n",
+                 # above vdd/2, or far below it: not the ramp's drop
+                 "vmid_ramped = 0.3502\n", "vmid_ramped = 0.3450\n"):
+        with pytest.raises(deck.RunError):
+            deck.read_vmid_ramp(text, 0.7)
+
+
+def test_settled_vmid_in_initial_conditions(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path, header=tmp_path / "header.spice",
+                                   netlist=tmp_path / "cells.spice", wire=1.0)
+    corner.header.write_text("* header\n")
+    corner.netlist.write_text("* cells\n")
+    monkeypatch.setattr(deck, "vmid_ramp_shift", lambda found: 1.97e-4)
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "gain.sp", "gain", core="xcore")
+    assert (folder / "initial.spice").read_text() == ".ic v(xcore.xbias.vmid)={vdd/2+1.970000e-04}\n"
+    folder = deck.prepare(corner, deck.ROOT / "benches" / "vmid_ramp.sp", "ramp", core="", settled_vmid=False)
+    assert (folder / "initial.spice").read_text() == ""

@@ -250,3 +250,43 @@ def test_unsettled_run_prints_no_figure():
     assert figures["power_mw"] is None
     assert figures["unsettled_static_phase_error_ps"] == pytest.approx(17.2)
     assert figures["unsettled_power_mw"] == pytest.approx(7.6)
+
+
+# =============================================================================
+# Lock point of the transistor loop: pump 2's charge into vbp
+# =============================================================================
+
+def test_pump2_charge_known_answer_and_failures():
+    text = "pump_offset_ps = 5.396\npump2_charge_locked_fc = -0.0758\n"
+    assert mismatch.pump2_charge(text) == pytest.approx(-0.0758e-15)
+    with pytest.raises(RunError):
+        mismatch.pump2_charge("pump_offset_measure_failed = 1\npump2_charge_locked_fc = 0.1\n")
+    with pytest.raises(RunError):
+        mismatch.pump2_charge("pump_offset_ps = 5.396\n")
+    with pytest.raises(RunError):
+        mismatch.pump2_charge("pump2_charge_locked_fc = garbled\n")
+
+
+def test_lock_shift_known_answer_and_sign():
+    # tt, seed 2 (hand run): -0.0758 fC a cycle into 3.965 kOhm lowers vbp by
+    # 75 uV, which speeds the ring by 0.55 MHz; vctrl rises 59 uV to slow it back
+    shift = transistor.lock_shift(-0.0758e-15, 3965.0, -7.258e9, -9.292e9)
+    assert shift == pytest.approx(0.0758e-15 * 250e6 * 3965.0 * 7.258 / 9.292)
+    assert shift == pytest.approx(58.7e-6, abs=0.2e-6)
+    # the opposite charge moves it the other way, twice the charge twice as far
+    assert transistor.lock_shift(0.0758e-15, 3965.0, -7.258e9, -9.292e9) == pytest.approx(-shift)
+    assert transistor.lock_shift(-0.1516e-15, 3965.0, -7.258e9, -9.292e9) == pytest.approx(2 * shift)
+    with pytest.raises(MeasureError):
+        transistor.lock_shift(-0.0758e-15, 3965.0, -7.258e9, 0.0)
+    with pytest.raises(MeasureError):
+        transistor.lock_shift(-0.0758e-15, -1.0, -7.258e9, -9.292e9)
+
+
+def test_release_kick_known_answer_and_failures():
+    # tt, seed 2 (hand run of release_kick.sp): vctrl steps 56.6 uV when hold falls
+    assert transistor.read_release_kick("release_kick_uv = 56.6\n") == pytest.approx(56.6e-6)
+    assert transistor.read_release_kick("release_kick_uv = -12.5\n") == pytest.approx(-12.5e-6)
+    for text in ("release_kick_measure_failed = 1\nrelease_kick_uv = 56.6\n", "", "release_kick_uv = x\n",
+                 "release_kick_uv = 1500\n"):
+        with pytest.raises(RunError):
+            transistor.read_release_kick(text)
