@@ -722,10 +722,12 @@ that the search lands on. Then:
   their gate load.
 * Beside the settling run, which sets no other run's start, the pump bench
   of the seed (``pump_offset.sp``) gives the transistor PFD and pumps'
-  zero-charge offset at the loop's bias, and two timing runs of the whole
-  transistor loop with the PFD held,
+  zero-charge offset at the loop's bias and pump 2's charge there, the
+  release kick bench gives vctrl's step when hold falls, and two timing runs
+  of the whole transistor loop with the PFD held,
   started 4 mV either side of the fitted lock point, give the start vctrl
-  whose level at the end of hold is the lock point, fb's first settled edge
+  whose level at the end of hold is the transistor loop's own lock vctrl
+  less the release kick (the three terms below), fb's first settled edge
   from there and the ring's frequency just before the release, each by
   interpolation between the two (or up to 3 mV beyond them), and the
   reference buffer's delay from its pulse's start. Hold moves vctrl before
@@ -878,12 +880,123 @@ run (design review, DR-29, first half). At tt the two agree within 0.03 ps
 9.01 mW (hand run of bench loop at tt, revision af04a22). While it climbs,
 vctrl falls 2 to 3 uV a cycle, the charge that pump 1 takes off C1 at those
 offsets by the pump bench's own slope, so the climb is the loop correcting a
-start vctrl about 60 uV above the transistor loop's lock vctrl, not a
-different lock offset. A start 0.34 mV higher, from the ring's frequency read
-before the release, peaked 13 ps above its start at tt (failure notes, section
-9), which gives that figure. The fitted tuning does not resolve 60 uV, so the
-start vctrl must come from the transistor loop's own phase slip; until then
-lock at ss and ff stays pending.
+start vctrl off the transistor loop's own lock vctrl, not a different lock
+offset.
+
+Three terms put that start off the transistor loop's own lock vctrl (DR-29,
+second half). Each was found in the waveforms of the runs above and is now
+taken into the start, all at the loop's bias and with the corner's seed:
+
+* vmid after the supply ramp. Every core deck ramps the supply from zero in
+  200 ps with the bias block's window-centre divider (2 x 100 kOhm, 2 pF)
+  preset at vdd/2. During the ramp the divider pulls vmid 0.197 mV below
+  vdd/2 at tt, and it comes back with a 100 ns time constant. vmid moves the
+  bias lines at 0.8 of vctrl's gain (DC runs of the bias block at tt: +0.5 mV
+  on vmid moves vbp by +0.237 mV and vbn by -0.113 mV, +0.5 mV on vctrl moves
+  them by +0.293 and -0.140 mV), so every core run read a ring about 1.4 MHz
+  faster than the settled one, the gain runs of the fit among them, and the
+  ring of a transistor run slowed by about 0.15 MHz over its 22 cycles. Each
+  core deck now starts vmid at vdd/2 plus the drop that the bias block alone
+  shows on the same ramp at the corner (``vmid_ramp.sp``, one run of about a
+  CPU second a bench). The whole loop then sits within 1.2 uV of vdd/2 after
+  the ramp at tt, against 2 uV between the two decks' drops.
+* Pump 2's charge. At pump 1's zero-charge offset pump 2 still delivers its
+  own net charge, because its devices draw other offsets: -0.082 fC a cycle
+  at tt (seed 2), -0.230 fC at ss (seed 5) and -0.045 fC at ff (seed 3),
+  from the pump bench, which now holds pump 2's output at the loop's vbp and
+  integrates its current as it does pump 1's. In lock that is a DC current
+  into vbp's output resistance rz: -81 uV on vbp at tt, which the loop makes
+  up with vctrl, so its lock vctrl lies +63.5 uV (tt), +198.8 uV (ss) and
+  +33.4 uV (ff) from the fitted tuning's (``transistor.lock_shift``:
+  -kbp q F_REF rz / kvco_ctrl).
+* The release kick. When hold falls, the bias block's preset switches turn
+  off and the PFD leaves reset, and vctrl steps up by 56.4, 34.6 and 84.3 uV
+  at tt, ss and ff (the transistor runs, across their release). A bench of
+  the bias block, PFD, pumps and C1 with the rings' gate loads, one hold line
+  and no clocks (``release_kick.sp``, seconds of CPU) gives 56.6, 35.1 and
+  84.5 uV, and the start puts vctrl at the end of hold that much below the
+  lock vctrl.
+
+The following table gives the transistor runs of bench loop with these terms
+taken in one after another (hand runs of ``signoff sim``, schematic, worst
+seed, 22 cycles from the zero-charge offset plus 1.5 ps). The first rows
+are the runs of revision af04a22, the second add the settled vmid and pump
+2's charge, and the third are revision 0b486ed, which adds the release kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - start
+     - corner
+     - offsets, first to last
+     - slope, last 15 of 22
+     - locked
+   * - fitted vctrl, vmid preset at vdd/2
+     - tt / ss / ff
+     - 7.57 to 9.31 ps / see failure notes / see failure notes
+     - 0.089 / 0.148 / 0.168 ps a cycle
+     - 1 / 0 / 0
+   * - vmid settled, pump 2's charge
+     - tt / ss / ff
+     - 7.66 to 8.11 ps (9.42 at cycle 9) / 23.54 to 22.09 ps / -3.60 to
+       -2.54 ps (-1.01 at cycle 9)
+     - 0.099 / 0.011 / 0.114 ps a cycle
+     - 1 / 1 / 0
+   * - and the release kick (0b486ed)
+     - tt / ss / ff
+     - 7.64 to 6.13 ps / 23.55 to 21.20 ps (20.98 at cycle 13) / -3.63 to
+       -6.53 ps
+     - 0.064 / 0.004 / 0.044 ps a cycle
+     - 1 / 1 / 1
+
+With all three terms the transistor loop locks at every corner. Read from
+those runs, the static phase error is 6.56 ps at tt, 21.07 ps at ss and
+6.36 ps at ff, the spur -51.4, -48.2 and -59.9 dBc, and the power 9.01,
+7.58 and 11.64 mW. At ss the row static_phase_error stays missed by the
+pumps' switching charge, described above. At tt the run
+still falls about 0.07 ps a cycle from start to end, a start about 8 uV
+(0.07 MHz) off, which is what the fit's own reading leaves: the gain run's
+start segment counts as settled within 0.05 % (2 MHz). The first offset
+lies 0.5 to 0.9 ps beyond the intended start at every corner, a phase error
+that the loop takes back within about four cycles, so the displacement's
+correction is seen at ss and ff (1.65 and 1.43 ps back in four cycles) but
+not at tt (0.31 ps), where the 0.07 ps a cycle runs the other way.
+
+Bench step starts the same way. The following table gives its agreement
+and both overshoots (hand runs at revision 0b486ed, against the fresh-clone
+CI run of dde3c5e from the earlier start).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - agreement, % of the step
+     - relative agreement
+     - overshoot, transistor loop / model
+     - earlier start: agreement, relative
+   * - tt
+     - 4.56 %
+     - 11.68 %
+     - 0.165 / 0.132
+     - 5.96 %, 14.98 %
+   * - ss
+     - 0.36 %
+     - 0.97 %
+     - 0.116 / 0.115
+     - 9.18 %, 23.01 %
+   * - ff
+     - 12.88 %
+     - 30.58 %
+     - 0.143 / 0.149
+     - 11.35 %, 26.63 %
+
+Most of the overshoot's difference in DR-32 was the start's error: the
+overshoots now agree at every corner. At ff the transistor loop's response
+still lags the model's over the first 12 edges (-0.221 of the step at edge 8
+against -0.040), so the model's bandwidth reads high there and the relative
+agreement misses its limit; that term is not found yet. Its transistor run now ends 0.5 ns after the
+twentieth compared edge, 19 cycles after the first, instead of 21 cycles:
+23.8 against 31.6 CPU minutes at tt.
 
 11. Maximum time step
 =====================

@@ -368,12 +368,15 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
      - Start the transistor run at the offset where the transistor PFD and
        pumps deliver no net charge at the ring's lock vctrl, or settle long
        enough to pass the slope test with a margin of 3.
-     - rows lock_all and lock_settled at ss and ff (pending). The start
-       offset is in place: the transistor run starts from the pump bench's
-       zero-charge offset, which the settling run's end matches within
-       0.03 ps at tt. The run still climbs about 2 ps at tt, from a start
-       vctrl about 60 uV off the transistor loop's own (design notes,
-       section 10), which the fitted tuning does not resolve.
+     - rows lock_all and lock_settled at ss and ff. The transistor run
+       starts from the pump bench's zero-charge offset, and its vctrl at the
+       end of hold is the transistor loop's own lock vctrl less the release
+       kick: vmid settled after the supply ramp in every core deck, pump 2's
+       charge at the zero-charge offset and the step of vctrl when hold
+       falls taken in (design notes, section 10). Hand runs of revision
+       0b486ed lock at every corner: 0.064, 0.004 and 0.044 ps a cycle at
+       tt, ss and ff, against the margin of 3 asked (0.033), which tt and
+       ff do not reach yet; the runs keep 22 cycles.
    * - DR-30
      - The sign-off run took 43 minutes and 294 CPU minutes in a fresh clone,
        86 to 88 minutes in CI, and would pass CI's limit on a smaller
@@ -406,5 +409,10 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
      - Find and fit the term the model leaves out; read the step at every
        corner.
      - rows model_agreement and model_agreement_relative at tt, ss and ff,
-       with both overshoots printed by bench step (in place for the reading;
-       the missing term is not found yet).
+       with both overshoots printed by bench step. With the transistor run
+       started at its own lock point (revision 0b486ed, hand runs) the
+       overshoots agree: 0.165 against 0.132 at tt, 0.116 against 0.115 at
+       ss, 0.143 against 0.149 at ff, and the agreement is 11.68 %, 0.97 %
+       and 30.58 %: at ff the transistor loop's response lags the model's
+       over the first 12 edges, so the model's bandwidth at ff reads high.
+       That term is not found yet (row pending at ff).

@@ -466,6 +466,28 @@ runs on the schematic of the benches named.
      - Not mended: the start vctrl must come from the transistor loop's own
        phase slip, or the run must settle longer (rows lock_all and
        lock_settled pending). The frequency start was not kept.
+   * - With the start mended for its offset, the transistor run at tt still
+       slowed by about 0.15 MHz over its 22 cycles while vctrl and vbp held
+       still (hand run at revision af04a22, ring frequency a reference cycle
+       at a time).
+     - The bias block's window-centre divider starts at vdd/2, but the 200 ps
+       supply ramp pulls it 0.197 mV lower through its 50 kOhm, and its 2 pF
+       bring it back in 100 ns. vmid moves the bias lines at 0.8 of vctrl's
+       gain, so every core run, the fit's gain runs too, read a ring about
+       1.4 MHz fast that then slowed.
+     - Each core deck starts vmid at vdd/2 plus the drop that the bias block
+       alone shows on the same ramp at the corner (``vmid_ramp.sp``).
+   * - With vmid settled, the transistor runs started 0.35 MHz slow at tt and
+       about 0.5 MHz slow at ff, and the ff run missed the slope test (0.114
+       ps a cycle); at ss the run locked once pump 2's charge was taken in.
+     - Two terms: pump 2's own net charge at pump 1's zero-charge offset is a
+       DC current into vbp's rz (+63.5, +198.8, +33.4 uV on the lock vctrl),
+       and when hold falls its switches and the PFD step vctrl by 56.6, 35.1
+       and 84.5 uV, after the timing runs' last reading.
+     - The pump bench holds pump 2's output at the loop's vbp and integrates
+       its charge; a release kick bench gives the step; the start puts vctrl
+       at the end of hold on the lock vctrl with both (design notes, section
+       10). The runs of revision 0b486ed lock at every corner.
    * - The osc bench at ff passed its 60-minute limit in the sign-off run.
      - At nice 10 it gives way to the three loop benches for most of the run.
      - Its limit is 110 minutes, model and spacing 80. At 2 ps the osc bench

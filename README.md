@@ -31,8 +31,10 @@ pre-layout design on predictive models.
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
-from the fresh-clone run of `.ci/run` at revision dde3c5e; CI repeats them on
-every landing. The osc and spacing benches
+from hand runs of `signoff sim` at revision 0b486ed (every bench at tt, ss
+and ff, the spacing bench at ss; the spacing figures at tt and ff from the
+fresh-clone run of `.ci/run` at revision dde3c5e); CI repeats them on every
+landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -40,21 +42,21 @@ that are not met or not built stand in `signoff/pending` with their reason.
 |---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.81 GHz (worst, ff) | osc bench, tt ss ff, schematic | met |
 | range_high | at least 4.5 GHz | 5.06 GHz (worst, ss) | osc bench, tt ss ff, schematic | met |
-| band_overlap | at least 5 % | 35.0 % (worst, ff) | osc bench, tt ss ff, schematic | met |
+| band_overlap | at least 5 % | 34.9 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | release_order | 1 | 1 at every corner | osc bench, tt ss ff, schematic | met |
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | phase_spacing | at most 2.0 ps | 3.49 ps at tt, 4.81 ps at ss, 3.84 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 (slope 0.089 ps a cycle) | loop bench, tt, transistor run, schematic | met |
-| lock_all | locked at every corner | 1 at tt, 0 at ss and ff | loop bench, tt ss ff, transistor run, schematic | pending |
-| lock_settled | at most 0.1 ps a cycle | 0.089 (tt), 0.148 (ss), 0.168 (ff) | loop bench, transistor run, schematic | pending |
-| static_phase_error | at most 20 ps | 8.82 ps at tt, worst mismatch seed; at ss and ff not printed, since those runs fail the lock test (unsettled readings 17.26 and 1.69 ps; the settling runs end at 22.41 and -5.15 ps) | loop bench, transistor run, schematic | pending (ss, ff) |
-| ref_spur | at most -32 dBc | -48.4 dBc at tt; at ss and ff not printed (unsettled readings -56.1 and -46.7 dBc) | loop bench, transistor run, schematic | pending (ss, ff) |
+| lock_tt | locked | 1 (slope 0.064 ps a cycle) | loop bench, tt, transistor run, schematic | met |
+| lock_all | locked at every corner | 1 at tt, ss and ff | loop bench, tt ss ff, transistor run, schematic | met |
+| lock_settled | at most 0.1 ps a cycle | 0.064 (tt), 0.004 (ss), 0.044 (ff) | loop bench, transistor run, schematic | met |
+| static_phase_error | at most 20 ps | 6.56 ps (tt), 21.07 ps (ss), 6.36 ps (ff), worst mismatch seed | loop bench, transistor run, schematic | pending (ss) |
+| ref_spur | at most -32 dBc | -51.4 dBc (tt), -48.2 dBc (ss), -59.9 dBc (ff) | loop bench, transistor run, schematic | met |
 | power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic | met |
-| model_agreement | at most 20 % | 5.96 % (tt), 9.18 % (ss), 11.35 % (ff) | step bench, schematic against the model | met |
-| model_agreement_relative | at most 20 % | 14.98 % (tt), 23.01 % (ss), 26.63 % (ff) | step bench, schematic against the model | pending (ss, ff) |
-| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.12 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
-| phase_margin | at least 55 deg | 70.6 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
+| model_agreement | at most 20 % | 4.56 % (tt), 0.36 % (ss), 12.88 % (ff) | step bench, schematic against the model | met |
+| model_agreement_relative | at most 20 % | 11.68 % (tt), 0.97 % (ss), 30.58 % (ff) | step bench, schematic against the model | pending (ff) |
+| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.11 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
+| phase_margin | at least 55 deg | 70.5 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
 | lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
 | logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
 
@@ -79,8 +81,8 @@ Other figures of the same runs follow.
 | whole sign-off run | 53.7 minutes of wall time on 8 cores (381 CPU minutes) at dde3c5e and 59.2 minutes (417 CPU minutes) at 6087d53, the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in fresh clones of dde3c5e and 6087d53 |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
-hand runs named above at tt (osc bench at 2 ps, loop and step benches at
-1 ps), and are committed as generated files. The lock plot shows the settling
+hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
+benches at 1 ps), and are committed as generated files. The lock plot shows the settling
 run and then the transistor run of the loop bench.
 
 ![Tuning at tt](doc/tuning_tt.png)
