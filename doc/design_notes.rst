@@ -680,7 +680,17 @@ settling run is at its own 2 ps step.
      - 5.3 / 24, 4.6 / 24, 4.8 / 24
      - none
 
-The sign-off run took 53.7 minutes of wall time and 381 CPU minutes, against
+The fresh-clone CI run of revision ec43dbd, with the transistor runs
+started at the loop's own lock point and the step run 8 ns shorter a corner
+(section 10), took 43.7 minutes of wall time and 310.9 CPU minutes, with the
+same figures as the hand runs of 0b486ed. Its CPU minutes a corner, tt / ss /
+ff, were: osc 13.8 / 12.9 / 15.2, spacing 5.6 / 5.3 / 5.2, model 10.0 / 9.2 /
+10.3, loop 44.8 / 38.5 / 46.3 and step 31.9 / 27.6 / 34.3; the whole loop
+cost 16 CPU seconds a simulated ns against 22 in the run of 6087d53, so most
+of the drop is the shared cores' load, not the change, and one run under 45
+minutes does not yet show that the time holds (row ci_time stays pending).
+The table above is from the run of dde3c5e. That run took 53.7 minutes of
+wall time and 381 CPU minutes, against
 60.8 minutes and 399 CPU minutes for the run of revision 193005e. The
 fresh-clone CI run of revision 6087d53, whose benches differ only in where the
 start in lock is written, gave every row figure the same and took 59.2

@@ -31,10 +31,8 @@ pre-layout design on predictive models.
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
-from hand runs of `signoff sim` at revision 0b486ed (every bench at tt, ss
-and ff, the spacing bench at ss; the spacing figures at tt and ff from the
-fresh-clone run of `.ci/run` at revision dde3c5e); CI repeats them on every
-landing. The osc and spacing benches
+from the fresh-clone run of `.ci/run` at revision ec43dbd, which gave the
+same figures as the hand runs of 0b486ed; CI repeats them on every landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -77,8 +75,8 @@ Other figures of the same runs follow.
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
-| CPU minutes a corner, tt / ss / ff | osc 18.0 / 17.5 / 19.8, spacing 6.5 / 6.2 / 6.1, model 12.5 / 11.0 / 12.3, loop 50.9 / 46.3 / 54.5, step 41.4 / 35.2 / 42.7 | `.ci/run` in a fresh clone of dde3c5e, 8 cores shared |
-| whole sign-off run | 53.7 minutes of wall time on 8 cores (381 CPU minutes) at dde3c5e and 59.2 minutes (417 CPU minutes) at 6087d53, the step bench at every corner; over the 45-minute aim (pending ci_time) | `.ci/run` in fresh clones of dde3c5e and 6087d53 |
+| CPU minutes a corner, tt / ss / ff | osc 13.8 / 12.9 / 15.2, spacing 5.6 / 5.3 / 5.2, model 10.0 / 9.2 / 10.3, loop 44.8 / 38.5 / 46.3, step 31.9 / 27.6 / 34.3 | `.ci/run` in a fresh clone of ec43dbd, 8 cores shared |
+| whole sign-off run | 43.7 minutes of wall time on 8 cores (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; CPU varies from run to run on the shared cores, so ci_time stays pending until the time holds | `.ci/run` in fresh clones of ec43dbd, dde3c5e and 6087d53 |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
