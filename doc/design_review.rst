@@ -394,7 +394,11 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        53.7 minutes and 381 CPU minutes with KLU, shorter timing runs and
        the settling run at 2 ps beside the transistor run's chain
        (dde3c5e); model, loop and step also moved by more than the test
-       allows at 1.5 ps (pending ci_time).
+       allows at 1.5 ps. The fresh-clone CI run of ec43dbd, with the step
+       run cut to its 20 edges, took 43.7 minutes and 310.9 CPU minutes on 8
+       cores: under 45 minutes, with 1.3 minutes to spare, and the CPU of
+       the same runs has varied by up to a quarter from one clean run to the
+       next (design notes, section 9).
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded

@@ -488,6 +488,14 @@ runs on the schematic of the benches named.
        its charge; a release kick bench gives the step; the start puts vctrl
        at the end of hold on the lock vctrl with both (design notes, section
        10). The runs of revision 0b486ed lock at every corner.
+   * - With the start mended, the step bench's relative agreement at ff rose
+       from 26.63 % to 30.58 % while tt and ss fell to 11.68 % and 0.97 %
+       (hand runs and CI of revision 0b486ed).
+     - The start's error had hidden it: at ff the transistor loop's response
+       lags the model's over the first 12 edges (-0.221 of the step at edge
+       8 against -0.040), though both overshoot alike (0.143 and 0.149).
+     - Not mended: the model's missing term at ff is not found yet (row
+       model_agreement_relative pending at ff, DR-32).
    * - The osc bench at ff passed its 60-minute limit in the sign-off run.
      - At nice 10 it gives way to the three loop benches for most of the run.
      - Its limit is 110 minutes, model and spacing 80. At 2 ps the osc bench
