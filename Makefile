@@ -8,7 +8,7 @@ CORNER   ?= tt
 STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl
 
 all: build
 
@@ -19,7 +19,7 @@ setup:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 
-build: setup model
+build: setup model rtl
 
 # measurement tests
 test: setup
@@ -45,11 +45,22 @@ plots: setup
 
 # oscillator of the loop model
 .PHONY: model
-model: build/model/osc.osdi
+model: build/model/osc.osdi build/model/bands.osdi
 
-build/model/osc.osdi: model/osc.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
-	openvaf model/osc.va -o $@
+	openvaf $< -o $@
+
+# logic: Icarus compile of every bench top, the RTL's own smoke bench, synthesis check
+RTL := rtl/fb_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/pll_regs.sv rtl/pll_seq.sv rtl/pll_ctrl.sv
+
+rtl: $(RTL) tb/cosim_top.sv tb/reset_test.sv tb/smoke_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s cosim_top -o build/rtl/cosim_top.vvp $(RTL) tb/cosim_top.sv
+	iverilog -g2012 -s reset_test -o build/rtl/reset_test.vvp $(RTL) tb/reset_test.sv
+	iverilog -g2012 -s smoke_tb -o build/rtl/smoke_tb.vvp $(RTL) tb/smoke_tb.sv
+	vvp -n build/rtl/smoke_tb.vvp > build/rtl/smoke_tb.log
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL) --top pll_ctrl; synth -top pll_ctrl; check -assert; stat"
 
 clean:
 	rm -rf build

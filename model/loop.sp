@@ -98,7 +98,11 @@ Acopy   [refd]   [ref]   ref_copy
 * -----------------------------------------------------------------------------
 * Loop
 * -----------------------------------------------------------------------------
-Xdetector  refd fbd up dn         detector  treset={treset} tpfd={tpfd} tedge={tedge}
+* hold stays low, since the run starts in lock
+Anohold    nohold                 hold_low
+.model hold_low d_pulldown (load=0)
+
+Xdetector  refd fbd nohold up dn win  detector  treset={treset} tpfd={tpfd} tedge={tedge}
 Xpumps     up dn vctrl vbp        pumps
 Xvbp       vctrl vbp              vbp       c1={c1} rz={rz} cbp={cbp} vbp0={vbp0} gbuf={gbuf} vc0={vc0}
 Nosc       vctrl vbp x y          vco

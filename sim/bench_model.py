@@ -6,7 +6,7 @@ import shutil
 
 import numpy as np
 
-from sim import blocks, deck, loopmodel, measure, waves
+from sim import blocks, coldstart, deck, loopmodel, measure, waves
 
 RATIOS = blocks.RATIOS
 SELECTS = blocks.SELECTS
@@ -16,6 +16,7 @@ T_STEP = 60e-9
 AFTER_STEP = 1.0e-6
 OSDI = blocks.OSDI
 BLOCKS = ("detector", "divider", "pumps", "vbp")
+COLD_STOP = 4.0e-6
 
 # =============================================================================
 # Model runs
@@ -105,7 +106,11 @@ def main():
     # the model closed on a reference phase step at each ratio
     model_folders = {ratio: prepare_model(corner, fit, f"model_n{ratio}") for ratio, fit in fits.items()}
     still_folders = {ratio: prepare_model(corner, fit, f"still_n{ratio}", step=0.0) for ratio, fit in fits.items()}
-    logs = deck.run_all(list(model_folders.values()) + list(still_folders.values()), workers=3)
+    # cold start with the logic at each ratio, beside them
+    cold_folders = {ratio: coldstart.prepare(corner, fits, coldstart.Case(f"n{ratio}", ratio, stop=COLD_STOP))
+                    for ratio in fits}
+    logs = deck.run_all(list(model_folders.values()) + list(still_folders.values()) + list(cold_folders.values()),
+                        workers=3)
     responses = {ratio: model_response(corner, fits[ratio], folder, still_folders[ratio], logs[folder][1])
                  for ratio, folder in model_folders.items()}
 
@@ -134,6 +139,23 @@ def main():
             deck.figure(f"pump{index}_up_n{ratio}_ua", sink * 1e6)
         deck.figure(f"kbp_n{ratio}_ghz_per_v", fit.kbp / 1e9)
         deck.figure(f"kvco_ctrl_n{ratio}_ghz_per_v", fit.kvco_ctrl() / 1e9)
+
+    # lock time from the release of reset to the lock flag, band search included
+    lock_times = {}
+    for ratio, folder in cold_folders.items():
+        record = coldstart.read_log(logs[folder][0])
+        lock_times[ratio] = coldstart.lock_time(record)
+        final = coldstart.final_state(record)
+        if lock_times[ratio] is None:
+            print(f"# N = {ratio}  cold start: no lock in {COLD_STOP * 1e6:.1f} us, ended in band {final['band']}")
+            continue
+        print(f"# N = {ratio}  cold start: locked in band {final['band']} after {lock_times[ratio] * 1e6:.3f} us  "
+              f"|  {logs[folder][1]:.1f} CPU s for {COLD_STOP * 1e6:.1f} us")
+        deck.figure(f"lock_time_n{ratio}_us", lock_times[ratio] * 1e6)
+    if lock_times.get(16) is not None:
+        deck.figure("lock_time_us", lock_times[16] * 1e6)
+    if None not in lock_times.values():
+        deck.figure("lock_time_worst_us", max(lock_times.values()) * 1e6)
 
     bandwidths = [response.bandwidth / 1e6 for response in responses.values()]
     deck.figure("bandwidth_min_mhz", min(bandwidths))

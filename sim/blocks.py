@@ -213,5 +213,6 @@ def fit_loop(corner, ratios, workers=4):
         tpfd, treset, tedge, tdiv = read_timing(corner, timing_data, 1 / (ratio * loopmodel.F_REF))
         c1 = read_c1(timing_data)
         fits[ratio] = loopmodel.Fit(ratio, band, starts[ratio], osc.f0, osc.centre, osc.kc1, osc.kc2, osc.vbp0,
-                                    osc.gbuf, osc.kbp, osc.rz, osc.cbp, c1, pump1, pump2, treset, tpfd, tdiv, tedge)
+                                    osc.gbuf, osc.kbp, osc.rz, osc.cbp, c1, pump1, pump2, treset, tpfd, tdiv, tedge,
+                                    tuple(preset))
     return fits

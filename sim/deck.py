@@ -60,8 +60,11 @@ def corner_from_env():
 # may have a step of its own (the loop bench's settling run). The kit rings
 # past the rails above 2 ps at ff and -40 C. The design notes (section 11)
 # compare each step with 1 ps at every corner. PHORX_MAX_STEP_PS runs every
-# run at another step for that comparison (make step-check).
-STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12, "settle": 2e-12}
+# run at another step for that comparison (make step-check). The cold-start
+# model holds no transistor, and its oscillator bounds its own step, 20 points
+# a cycle with finer steps at each crossing that the divider slices.
+STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12, "settle": 2e-12,
+         "coldstart": 10e-12}
 HAND_STEP = 1e-12
 STEP = HAND_STEP
 
@@ -251,10 +254,18 @@ def ngspice(folder, minutes=30):
     return text, cpu
 
 
-def run_all(jobs, workers=2):
-    """Run prepared folders side by side; returns {folder: (log, cpu seconds)}."""
+def run_all(jobs, workers=2, keep_errors=False):
+    """Run prepared folders side by side; returns {folder: (log, cpu seconds)}.
+    With keep_errors, a run that fails gives its RunError in place of the pair, and the others go on."""
+    def run(folder):
+        try:
+            return ngspice(folder)
+        except RunError as error:
+            if not keep_errors:
+                raise
+            return error
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        results = dict(zip(jobs, pool.map(ngspice, jobs)))
+        results = dict(zip(jobs, pool.map(run, jobs)))
     return results
 
 

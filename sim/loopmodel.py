@@ -95,6 +95,8 @@ class Fit:
     tpfd: float
     tdiv: float
     tedge: float
+    # every band's frequency at the middle of the window, from the band sweep
+    presets: tuple = ()
 
     def currents(self):
         """Mean of source and sink of each pump at the loop's own bias, amperes."""
