@@ -1247,3 +1247,267 @@ A timing run of the whole loop now ends 0.2 ns after fb's first rise past
 read after that edge. Rerun from the CI's timing run at tt (revision
 193005e), it read fb's edge, the ring frequency and vctrl at the release and
 the buffer delay to every printed digit, and ended at 7.56 ns.
+
+12. Logic
+=========
+
+The logic in ``rtl/`` is synthesisable SystemVerilog, one module a file,
+clocked by the 250 MHz reference and reset asynchronously by ``rst_n``. The
+top, ``pll_ctrl``, holds the register block (``pll_regs``), the sequencer
+(``pll_seq``), the band search (``band_search``), the feedback counter
+(``fb_count``) and the lock detector (``lock_detect``). Everything that
+samples the feedback does it on fb's falling edge, 2 ns from the reference
+edge at lock, and only a Gray-coded count crosses into the reference domain.
+The logic compiles in Icarus 13 with ``-g2012`` and synthesises in Yosys
+through read_slang to 999 generic cells, 169 of them flip-flops, with no latch (``make
+rtl``, which also runs the RTL's own smoke bench ``tb/smoke_tb.sv``).
+
+The register block is written at the reference's rising edge. The following
+table gives its map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 12 66
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 0
+     - CTRL
+     - read, write
+     - [1:0] ratio (0 for N = 14, 1 for 16, 2 for 18, 3 reserved and run at
+       16; reset 1), [2] band override enable (reset 0), [5:3] override band
+       (reset 3), [7] restart (write 1 for a full restart from bias, reads 0)
+   * - 1
+     - STATUS
+     - read, write 1 to clear [1] and [7]
+     - [0] locked, [1] loss of lock (sticky), [2] search failed, [3] order
+       failed, [6:4] band in use, [7] reference lost (sticky)
+   * - 2
+     - INFO
+     - read
+     - [2:0] order retries used, [3] hold, [7:4] sequencer state
+   * - 3
+     - COUNT
+     - read
+     - the search's last fb count
+
+A write that changes the ratio, the override enable or the override band
+restarts the loop at the search, and a restart returns it to bias. The
+sequencer's states follow, in the order of a cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 10 72
+
+   * - Code
+     - State
+     - hold, go
+     - Action and exit
+   * - 0
+     - BIAS
+     - 1, 0
+     - 40 cycles (160 ns), so the hold preset settles from an empty C1
+   * - 1
+     - RELEASE
+     - 1, 1
+     - 8 cycles, then the synchronised order code: 0001 goes on to SEARCH,
+       another code to RETRY, and a wrong code after 4 retries to FAILED
+       with order failed
+   * - 2
+     - RETRY
+     - 1, 0
+     - 4 cycles with the rings held, then RELEASE
+   * - 3
+     - SEARCH
+     - 1, 1
+     - the band search, vctrl held at its preset; search failed goes to
+       FAILED, with the override enabled the search is skipped
+   * - 8
+     - RECOVER
+     - 1, 1
+     - 24 cycles before a search entered with the loop closed, so vctrl is
+       back at its preset before the first count
+   * - 4
+     - PRESET
+     - 1, 1
+     - 24 cycles in the chosen band, then LOCKWAIT
+   * - 5
+     - LOCKWAIT
+     - 0, 1
+     - loop closed; lock goes to LOCKED, and after 512 cycles (2.05 us)
+       without lock the neighbouring band is tried once (the faster one when
+       the last window counted slow), then FAILED with search failed
+   * - 6
+     - LOCKED
+     - 0, 1
+     - locked; a loss of lock sets the sticky status and returns to the
+       search through RECOVER
+   * - 7
+     - FAILED
+     - 1, 1 or 0
+     - never claims lock; left only by a restart or a register change
+
+The band search is binary over the three bits, most significant first. Each
+trial band settles for 4 cycles and is counted over 32 reference cycles, and
+a count above 32 (the oscillator fast) clears the bit. The final count keeps
+the nearer of the result and the band above it, each counted over 64 cycles.
+Band 7 is flagged as out of reach only when it counts more than 8 slow of
+64, and band 0 only when it counts more than 8 fast, because the edge bands
+still tune 12.5 % past their preset with the drift taken off (DR-34, section
+7). Lock needs four 32-cycle windows in a row that count within one of 32,
+and 32 cycles of the PFD's win, synchronised and ignored while hold is high.
+Once locked, an accumulator adds each cycle's count less one, and two cycles
+of slip end lock. A watchdog in the fb domain samples a toggle of the
+reference on fb's falling edge and raises ``ref_lost`` after 3 fb cycles
+with no reference edge. ``hold`` and ``locked`` take ``ref_lost``
+combinationally, so the loop is held at once, without a reference clock.
+
+A reset test (``tb/reset_test.sv``, Icarus) releases reset once with fb
+running and once with fb stopped, and counts every output bit, the four
+register reads included, that is still unknown one cycle later. Bench logic
+prints the count as ``reset_unknowns``.
+
+13. Cold start and lock time
+============================
+
+The loop model runs the logic inside it through d_cosim (``model/
+coldstart.sp``). Icarus runs ``tb/cosim_top.sv``, which holds ``pll_ctrl``
+with one input vector (ref, fb, win) and one output vector (band, select,
+hold, go and the status pins), every bridge and gate delay in picoseconds.
+Beside the logic the wrapper holds two bench drivers: the register writes of
+a case, and a stand-in for the ring order samplers whose code settles 2 ns
+after go and reads wrong on a case's first releases. It reports every
+search count, every fb edge and every change of the logic's outputs to the
+log, from which bench logic and bench model read their figures.
+
+The cold-start deck adds four parts to the loop model of section 8. The
+oscillator (``model/bands.va``) carries every band's tuning about the middle
+of the window. A band that a ratio's gain run fitted keeps that fit, and
+every other band takes its frequency at the middle from the band sweep and
+the relative slope of the nearest fitted band. The hold preset pulls vctrl
+to vdd/2 through the bias block's two resistors in parallel (1.5 and 2.0
+kOhm, scaled by the corner), with the switches' on-resistance left out. The
+detector (``model/detector.sp``) resets both flip-flops while hold is high,
+as the transistor PFD does, and gives win from a window of 42.5, 47.5 and
+37.5 ps at tt, ss and ff (PFD bench ``pfd_window.sp``, section 6). The
+divider (``model/ratio_divider.sp``) counts by 14, 16 and 18 side by side
+and passes the one that the select lines choose. A ratio without a fit of
+its own takes the pump tables and vbp path of the nearest fitted ratio. The
+run starts with C1 empty and reset released at 2 ns.
+
+The deck runs at a 10 ps maximum step with the oscillator bounding its own
+step to 20 points a cycle, because d_cosim steps Icarus at every analog time
+point (failure notes, section 11). The N = 16 cold start at tt locked at
+1.787003 us at that step and at 1.787001 us at 1 ps (hand runs, fits of
+bench model at tt), and every search count agreed within one. A 4 us run
+costs 25 to 34 CPU seconds.
+
+Lock time runs from the release of reset to the lock flag. The sequence is
+set by the logic's cycle counts, and the loop acquires inside the four lock
+windows, so the time is the same at every corner and ratio where the search
+lands. The search takes 0.18 us more than the plan gave it, because both
+candidates of the final count are counted, and the acquisition ends inside
+the lock windows, so the whole start is 0.5 us under the plan. The following
+table gives the budget by phase against the N = 16 cold start at tt (bench
+model, hand run, model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Budget, us
+     - Measured, us
+     - Cycles
+   * - bias and ring start (BIAS, RELEASE)
+     - 0.2
+     - 0.199
+     - 40 + 8, and the band's first setting
+   * - band search, three steps and the final counts
+     - 0.8
+     - 0.976
+     - 3 x 36 + 2 x 68
+   * - preset in the chosen band
+     - included in acquisition
+     - 0.096
+     - 24
+   * - acquisition and lock detection, overlapped
+     - 0.8 + 0.5
+     - 0.516
+     - 4 windows of 32
+   * - total (limit 3.0)
+     - 2.3
+     - 1.787
+     -
+
+Bench model runs the cold start at N = 14, 16 and 18 at its corner. The
+following table gives the lock times and the bands the search landed in,
+from hand runs of bench model (model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N = 14
+     - N = 16
+     - N = 18
+   * - tt
+     - 1.787 us, band 1
+     - 1.787 us, band 3
+     - 1.787 us, band 5
+   * - ss
+     - 1.787 us, band 4
+     - 1.787 us, band 6
+     - 1.515 us, band 7
+   * - ff
+     - 1.787 us, band 0
+     - 1.787 us, band 1
+     - 1.787 us, band 3
+
+At tt and N = 18 bands 5 and 6 count 62 and 66 of 64, a tie that keeps the
+lower band, and band 5 reaches 4.5 GHz inside the window. At ss and N = 18
+the search ends in band 7 with no band above it to count, so it locks 0.27
+us sooner. Bench model runs each cold start for 3.2 us, so a lock time
+under the 3 us limit is always read.
+
+Bench logic runs the model fitted at tt (its N = 16 fit alone) with the
+logic, and checks every case itself. Every case checks each search count
+against its band's fitted frequency at the preset within one count, fb's
+period while held against the selected N within 1 %, and, at each rise of
+locked, that the last 16 fb edges lay within 40 ps of the reference. The
+following table lists the cases and what each adds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Case
+     - Checks
+   * - cold_n14, cold_n16, cold_n18
+     - lock, the band nearest the target, no flag, lock held to the end
+   * - override
+     - no search, the written band kept, lock
+   * - reference_loss
+     - a 200 ns gap in the reference after lock: hold within 5 fb cycles of
+       the first missing edge, lock dropped and recorded, lock again
+   * - cycle_slip
+     - 6 pC into vctrl after lock: lock dropped and recorded, a new search
+       whose counts agree, lock again
+   * - ratio_change
+     - N = 18 written after lock: lock dropped, a new search at N = 18, lock
+       again
+   * - order_retry
+     - two wrong order codes: three releases, then lock
+   * - order_failure
+     - every code wrong: order failed, never locked
+   * - unreachable
+     - a target twice the reach above band 7, 48 counts of 64 (6.4 GHz at
+       tt): search failed, never locked
+   * - edge_inside, edge_outside
+     - band 7 counting 2 inside and 3 outside its reach: lock in band 7, and
+       search failed with no lock
+   * - window_sweep
+     - after lock, 3 ps rms of seeded per-cycle jitter on the reference and
+       a leakage ramp that moves fb 25 ps or more either side of it: lock
+       held throughout

@@ -66,23 +66,28 @@ The following table lists the first findings, DR-1 to DR-13.
      - serious
      - A fourth 64-cycle count keeps the nearer band, and a search-failed
        flag covers bands 0 and 7.
-     - row lock_time_all_ratios and the logic case of a search that cannot
-       land (planned).
+     - row lock_time_all_ratios (bench model, in place) and bench logic
+       cases unreachable, edge_inside and edge_outside (in place).
    * - DR-6
      - Count-only lock detection declares lock while the loop slips, or hangs
        between 0.6 and 3.1 % of error.
      - serious
      - Lock also needs the PFD's win signal, loss of lock counts slip, and
        lock wait times out.
-     - logic cases of slip, timeout and unreachable target (planned); the
-       PFD's win output exists (in place).
+     - bench logic cases cycle_slip and unreachable, and the check at every
+       rise of locked that the last 16 fb edges lie within 40 ps of the
+       reference (in place). The timeout's neighbouring band is exercised
+       by the RTL smoke bench alone, since the model's bands all reach.
    * - DR-7
      - Rings 2 and 3 each have four stable states, and one order bit passes a
        flipped ring that puts every third output 180 degrees off.
      - serious
      - Rings are held in a defined state, released on chosen ring-1 edges,
        and decoded with two samples a ring.
-     - row release_order (in place, osc bench); row order_decode (planned).
+     - rows release_order and order_decode (in place, osc bench); bench
+       logic cases order_retry (two wrong codes, then lock) and
+       order_failure (order failed after four retries, never locked), in
+       place.
    * - DR-8
      - A sampler on a ring node shifts that phase by 3 to 4 ps.
      - moderate
@@ -95,14 +100,15 @@ The following table lists the first findings, DR-1 to DR-13.
      - serious
      - Watchdog of 3 fb cycles, hold asserted asynchronously, minimum-current
        clamp in the replica.
-     - clamp in the bias block (in place); logic case of reference loss and
-       relock time in the model (planned).
+     - clamp in the bias block (in place); bench logic case
+       reference_loss: hold rises within 5 fb cycles of the first missing
+       edge, and the loop locks again after a 200 ns gap (in place).
    * - DR-10
      - The Gray count is sampled inside its hold window at lock, so windows
        read 31 to 33 at random.
      - moderate
      - Count on fb's falling edge, allow one count, bound the crossing.
-     - logic bench case with fb edges near the reference, flow rows (planned).
+     - bench logic case window_sweep (in place); flow rows (planned).
    * - DR-11
      - The spacing budget omitted ring-to-ring lock error and gave 2.3 ps.
      - serious
@@ -420,3 +426,79 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        and 30.58 %: at ff the transistor loop's response lags the model's
        over the first 12 edges, so the model's bandwidth at ff reads high.
        That term is not found yet (row pending at ff).
+
+6. Findings on the logic, cold-start and noise plans
+====================================================
+
+A reading of the plans for the logic with cold start and for the noise
+budget, with the model decks and the design notes, gave DR-33 to DR-45. The
+following table lists DR-33 to DR-38. The later findings (DR-39 to DR-45) are
+taken up with the corners, the doubled wire loads and the flow, and stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-33
+     - The model detector had no hold input, so pump 2 kept kicking vbp while
+       the logic held vctrl. Most bands then locked during the search's
+       counts and the search was not exercised.
+     - serious
+     - The model detector resets both flip-flops while hold is high, as the
+       transistor PFD does (``model/detector.sp``), and the hold preset pulls
+       vctrl as the bias block's switches do (``model/hold.sp``). Bench
+       logic checks every search count against its band's fitted frequency
+       at the preset, within one count.
+     - rows logic_cases and logic_bench (every case, in place), lock_time and
+       lock_time_all_ratios (bench model, in place).
+   * - DR-34
+     - A flag raised when band 7 counts slow, or band 0 fast, fails targets
+       that the edge band still reaches.
+     - serious
+     - The search flags only beyond the edge band's reach less drift, 8
+       counts of the final 64 (12.5 %). A first setting of 5 counts flagged
+       the cold start at ss and N = 18, where band 7 counts 58 (failure
+       notes, section 11).
+     - bench logic cases edge_inside (band 7 counting 58, locks) and
+       edge_outside (band 7 counting 53, flagged, never locks), case
+       unreachable; row lock_time_all_ratios at ss and ff (in place).
+   * - DR-35
+     - A watchdog that samples the reference on fb's rising edge samples it
+       where it moves at lock, and can throw a locked loop out.
+     - serious
+     - The reference toggle is sampled on fb's falling edge, 2 ns away from
+       the reference at lock. The fb counter also counts on fb's falling
+       edge.
+     - bench logic case window_sweep: with 3 ps rms of seeded per-cycle
+       jitter on the reference, a leakage ramp into vctrl moves fb from
+       -28.8 to +40.3 ps about the reference, and the loop stays locked (in
+       place).
+   * - DR-36
+     - The model's d_fdiv divider had its ratio fixed when the netlist was
+       read, so the ratio select drove nothing.
+     - serious
+     - ``model/ratio_divider.sp`` counts by 14, 16 and 18 side by side and
+       selects one by the logic's select lines, through gates with delays in
+       picoseconds. Bench logic checks fb's period against the selected N in
+       every case.
+     - bench logic cases cold_n14, cold_n16, cold_n18 and ratio_change, row
+       lock_time_all_ratios (in place).
+   * - DR-37
+     - The noise budget would count the vbp path twice and the shared tail
+       bias twelve times too low in power.
+     - serious
+     - The oscillator's own term from runs with ideal bias sources, the bias
+       block as one source at vbp and vbn.
+     - row jitter (planned with the noise budget, ``noise_budget`` pending).
+   * - DR-38
+     - Pump noise taken as continuous is about 70 times too high in power.
+     - moderate
+     - Each pump's noise weighted by its measured on-time, through its own
+       path.
+     - row jitter (planned with the noise budget, ``noise_budget`` pending).

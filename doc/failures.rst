@@ -540,3 +540,71 @@ fresh-clone CI runs of revisions 193005e and baecfb2.
        for the sign-off run's outputs, so the clone lacked the files.
      - The folder is now ``tests/cases/cpu/benches``. The clean runs of
        193005e and baecfb2 passed.
+
+11. Logic and cold start
+========================
+
+The following table lists the failures met while the logic was closed around
+the loop model (bench logic, hand runs at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After a loss of lock the search counted band 4 as 32 where its fitted
+       frequency at the preset gives 33.17 (case cycle_slip).
+     - The sequencer went from LOCKED straight into the search. hold pulls
+       vctrl back to the preset with a time constant of about 26 ns, and the
+       first count started 16 ns after hold rose, with vctrl still 60 mV
+       away.
+     - A search entered with the loop closed first waits PRESET_CYCLES (96
+       ns) in a new state, RECOVER, with hold high. Every count of every
+       case then lies within one of its fitted value.
+   * - The first watchdog, a two-flop synchroniser of the reference toggle
+       and a third flop for the previous sample, raised hold 4 to 5 fb
+       cycles after the last reference edge (RTL smoke bench).
+     - One flop too many between the toggle and the compare.
+     - The first sample is compared with the second. hold now rises 3.5 fb
+       cycles after the first missing edge in the smoke bench, and 4.4
+       cycles in case reference_loss.
+   * - locked came back high for a few nanoseconds after the reference
+       returned, before the loss pulse reached the sequencer (RTL smoke
+       bench).
+     - ref_lost cleared at the first fb cycle with a reference edge, two
+       reference cycles before its synchronised copy could end lock.
+     - The synchronised copy is set directly by ref_lost and released through
+       two flops, and hold and locked both take it.
+   * - A 2 pC kick into vctrl while locked (case cycle_slip) moved the
+       oscillator by 15 % and never dropped lock.
+     - Not a fault of the logic. With the PFD saturated, pump 2 into vbp
+       moves the oscillator by up to 0.77 GHz (DR-33), so the proportional
+       path took the error back inside two cycles of slip.
+     - The case kicks 6 pC, 39 % of the frequency, which slips past two
+       cycles, drops lock, records the loss and relocks.
+   * - The first cold-start runs cost 31 CPU seconds a simulated
+       microsecond at a 1 ps step, 2.5 times the loop model's own runs.
+     - d_cosim steps Icarus at every analog time point, about 17 us of CPU a
+       point, and the 1 ps step set about a point a picosecond.
+     - The cold-start deck runs at a 10 ps maximum step with the
+       oscillator's own bound at 20 points a cycle (7 CPU seconds a
+       microsecond). The divider's crossings are still refined to 0.1 ps,
+       and the N = 16 cold start at tt locked at 1.787001 us at 1 ps and at
+       1.787003 us at 10 ps, every search count within one of the other.
+   * - The cold start at ss and N = 18 raised search failed and never locked
+       (bench model, hand run at ss).
+     - The search flagged band 7 beyond 5 counts slow of the final 64. Band
+       7 counts 58 at the preset there (4.10 GHz against 4.5), yet reaches
+       4.5 GHz at vctrl 0.282 V, inside the pumps' window, as DR-34 foresaw.
+     - The edge bands are flagged only beyond 8 counts (12.5 %), and the
+       edge cases of bench logic follow the setting of the logic.
+   * - With the reach at 8 counts, case unreachable locked at 5.6 GHz (a 350
+       MHz reference) and never raised search failed.
+     - The target was no longer outside every band: band 7 counts 55 of 64
+       there, inside the new reach, and the model's band 7 reaches 5.6 GHz
+       at vctrl 0.283 V, so the logic rightly locked.
+     - The case sets its reference from band 7's fitted frequency, 16 counts
+       slow of 64 (6.4 GHz at tt), and passes. Case edge_outside keeps the
+       target just past the reach.

@@ -7,7 +7,7 @@ module band_search #(
   parameter int SETTLE_CYCLES = 4,
   parameter int STEP_CYCLES   = 32,
   parameter int FINAL_CYCLES  = 64,
-  parameter int REACH_COUNTS  = 5
+  parameter int REACH_COUNTS  = 8
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,

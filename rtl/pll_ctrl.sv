@@ -11,7 +11,7 @@ module pll_ctrl #(
   parameter int SETTLE_CYCLES  = 4,    // after each band change, before a count
   parameter int STEP_CYCLES    = 32,   // binary search count window
   parameter int FINAL_CYCLES   = 64,   // final count window
-  parameter int REACH_COUNTS   = 5,    // edge band reach less drift, counts in FINAL_CYCLES
+  parameter int REACH_COUNTS   = 8,    // edge band reach less drift, counts in FINAL_CYCLES
   parameter int LOCK_WINDOW    = 32,
   parameter int LOCK_WINDOWS   = 4,
   parameter int WIN_CYCLES     = 32,

@@ -4,6 +4,7 @@
 import dataclasses
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -19,7 +20,6 @@ LOCK_OFFSET = 40e-12
 JITTER = 3e-12
 SWEEP_OFFSET = 25e-12
 SWEEP_MARGIN = 1.2
-REACH = 5
 WATCHDOG = 5
 KICK = 6e-12
 RESET_TEST = deck.ROOT / "tb" / "reset_test.sv"
@@ -160,24 +160,35 @@ def sweep_text(current, start, end):
     return f"Isweep 0 vctrl pwl(0 0 {start:.6e} 0 {middle:.6e} {-current:.6e} {end:.6e} {current:.6e})\n"
 
 
+def reach_counts(source=deck.ROOT / "rtl" / "pll_ctrl.sv"):
+    """The edge bands' reach in final counts, as the logic sets it."""
+    found = re.findall(r"parameter\s+int\s+REACH_COUNTS\s*=\s*(\d+)", Path(source).read_text())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{source} sets REACH_COUNTS {len(found)} times, not once")
+    return int(found[0])
+
+
 def cases(model, fit):
     """Every case of the bench with its run settings."""
     current1, _ = fit.currents()
     sweep_current = SWEEP_MARGIN * SWEEP_OFFSET / PERIOD * current1
-    inside = edge_period(model, 7, RATIO, 64 - REACH + 2)
-    outside = edge_period(model, 7, RATIO, 64 - REACH - 3)
+    reach = reach_counts()
+    inside = edge_period(model, 7, RATIO, 64 - reach + 2)
+    outside = edge_period(model, 7, RATIO, 64 - reach - 3)
+    # outside every band: twice the reach beyond band 7's fitted frequency
+    beyond = edge_period(model, 7, RATIO, 64 - 2 * reach)
     override = min(max(model.nearest_bands(RATIO)) + 1, 7)
     return [
-        coldstart.Case("cold_n14", 14, stop=2.8e-6),
-        coldstart.Case("cold_n16", 16, stop=2.8e-6),
-        coldstart.Case("cold_n18", 18, stop=2.8e-6),
+        coldstart.Case("cold_n14", 14, stop=2.4e-6),
+        coldstart.Case("cold_n16", 16, stop=2.4e-6),
+        coldstart.Case("cold_n18", 18, stop=2.4e-6),
         coldstart.Case("override", RATIO, stop=2.0e-6, override=override),
         coldstart.Case("reference_loss", RATIO, stop=4.6e-6, gap=(DISTURB, DISTURB + 200e-9)),
         coldstart.Case("cycle_slip", RATIO, stop=4.6e-6, stimulus=kick_text(KICK, DISTURB)),
         coldstart.Case("ratio_change", RATIO, stop=4.6e-6, change_at=DISTURB, change_ratio=18),
         coldstart.Case("order_retry", RATIO, stop=3.0e-6, wrong_releases=2),
         coldstart.Case("order_failure", RATIO, stop=1.0e-6, wrong_releases=99),
-        coldstart.Case("unreachable", RATIO, stop=2.0e-6, period=1 / 350e6),
+        coldstart.Case("unreachable", RATIO, stop=2.0e-6, period=beyond),
         coldstart.Case("edge_inside", RATIO, stop=3.0e-6, period=inside),
         coldstart.Case("edge_outside", RATIO, stop=2.0e-6, period=outside),
         coldstart.Case("window_sweep", RATIO, stop=4.6e-6, jitter=JITTER, seed=7,

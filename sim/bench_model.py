@@ -16,7 +16,7 @@ T_STEP = 60e-9
 AFTER_STEP = 1.0e-6
 OSDI = blocks.OSDI
 BLOCKS = ("detector", "divider", "pumps", "vbp")
-COLD_STOP = 4.0e-6
+COLD_STOP = 3.2e-6
 
 # =============================================================================
 # Model runs

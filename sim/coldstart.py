@@ -126,7 +126,6 @@ class Case:
     jitter: float = 0.0
     seed: int = 1
     stimulus: str = ""
-    reach: int = 5
 
 
 def compile_logic(folder, case):
@@ -135,7 +134,7 @@ def compile_logic(folder, case):
         raise deck.RunError("no RTL in rtl/")
     settings = {"RESET_PS": round(RESET * 1e12), "RATIO": RATIO_CODES[case.ratio], "OVERRIDE_BAND": case.override,
                 "WRONG_RELEASES": case.wrong_releases, "CHANGE_PS": round(case.change_at * 1e12),
-                "CHANGE_RATIO": RATIO_CODES[case.change_ratio], "REACH_COUNTS": case.reach}
+                "CHANGE_RATIO": RATIO_CODES[case.change_ratio]}
     command = ["iverilog", "-g2012", "-s", "cosim_top", "-o", str(folder / "logic.vvp")]
     command += [f"-Pcosim_top.{name}={value}" for name, value in settings.items()]
     command += [str(path) for path in RTL] + [str(WRAPPER)]

@@ -9,8 +9,7 @@ module cosim_top #(
   parameter int     OVERRIDE_BAND  = -1,
   parameter int     WRONG_RELEASES = 0,
   parameter longint CHANGE_PS      = 0,
-  parameter int     CHANGE_RATIO   = 2,
-  parameter int     REACH_COUNTS   = 5
+  parameter int     CHANGE_RATIO   = 2
 ) (
   input  logic [2:0]  in,
   output logic [10:0] out
@@ -32,7 +31,7 @@ module cosim_top #(
   assign {ref_clk, fb, win} = in;
   assign out = {band, sel[1], sel[0], hold, go, locked, search_failed, order_failed, lol};
 
-  pll_ctrl #(.REACH_COUNTS(REACH_COUNTS)) dut (
+  pll_ctrl dut (
     .ref_clk, .rst_n, .fb, .win, .order,
     .reg_wr, .reg_addr, .reg_wdata, .reg_rdata,
     .band, .sel, .hold, .go, .locked, .search_failed, .order_failed, .lol

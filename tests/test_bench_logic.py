@@ -116,3 +116,17 @@ def test_reset_answer_must_be_one_line():
                          ("reset_unknowns = 0\n", 1)):
         with pytest.raises(MeasureError):
             bench_logic.read_reset(text, status)
+
+
+def test_reach_is_read_once_from_the_logic(tmp_path):
+    good = tmp_path / "good.sv"
+    good.write_text("module m #(\n  parameter int REACH_COUNTS   = 8,\n  parameter int LOCK_WINDOW = 32\n);\nendmodule\n")
+    assert bench_logic.reach_counts(good) == 8
+    twice = tmp_path / "twice.sv"
+    twice.write_text("parameter int REACH_COUNTS = 8;\nparameter int REACH_COUNTS = 5;\n")
+    missing = tmp_path / "missing.sv"
+    missing.write_text("parameter int LOCK_WINDOW = 32;\n")
+    for source in (twice, missing):
+        with pytest.raises(MeasureError):
+            bench_logic.reach_counts(source)
+    assert bench_logic.reach_counts() == 8

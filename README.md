@@ -55,8 +55,13 @@ that are not met or not built stand in `signoff/pending` with their reason.
 | model_agreement_relative | at most 20 % | 11.68 % (tt), 0.97 % (ss), 30.58 % (ff) | step bench, schematic against the model | pending (ff) |
 | bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.11 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
 | phase_margin | at least 55 deg | 70.5 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
-| lock time, jitter | see `signoff/pll.limits.toml` | no logic or noise budget yet | | pending |
-| logic and flow rows | see `signoff/pll.limits.toml` | no logic yet | | pending |
+| lock_time | at most 3 us | 1.787 us at N = 16, every corner | model bench, cold start with the RTL in d_cosim, model fitted to the schematic | met |
+| lock_time_all_ratios | at most 3 us | 1.787 us worst over N = 14, 16, 18, every corner (1.515 us at ss, N = 18) | model bench, as above | met |
+| logic_bench | 0 failures | 0 over 13 cases | logic bench, RTL inside the model fitted at tt | met |
+| logic_cases | at least 8 | 13 | logic bench | met |
+| logic_reset | 0 unknown outputs | 0 | logic bench, Icarus reset test | met |
+| jitter | at most 4 ps rms | no noise budget yet | | pending |
+| flow rows | see `signoff/pll.limits.toml` | the logic has not been through the flow yet | | pending |
 
 A run counts as locked only when the last 15 reference-to-feedback offsets
 lie within 5 ps of their mean and their fitted slope is under 0.1 ps a cycle.
@@ -90,7 +95,8 @@ run and then the transistor run of the loop bench.
 ## 3. Running
 
 Two commands do all the set-up on a fresh machine of this kind (Debian, with
-ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
+ngspice 45 and its Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with
+read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 
 | command     | what it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
@@ -99,6 +105,7 @@ ngspice 45, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
 | `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
+| `make rtl` | compiles the logic and its benches in Icarus, runs the RTL smoke bench and checks synthesis in Yosys (part of `make build`) |
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
 `signoff run` on every configuration in `signoff/`, and prints the CPU
@@ -121,7 +128,9 @@ which `make setup` installs.
 |-------------|------------------------------------------------------------------|
 | `circuits/` | one hand-written SPICE subcircuit a block                        |
 | `benches/`  | plain ngspice decks of the benches                               |
-| `model/`    | loop model (Verilog-A oscillator, XSPICE detector and divider, pump tables) and the first loop's stand-ins in `model/bhv` |
+| `model/`    | loop model (Verilog-A oscillators, XSPICE detector and dividers, pump tables, hold preset, cold-start deck) and the first loop's stand-ins in `model/bhv` |
+| `rtl/`      | the control logic in SystemVerilog, one module a file                  |
+| `tb/`       | the logic's reset test, its smoke bench and its d_cosim wrapper        |
 | `sim/`      | Python bench runners and measurement code                        |
 | `tests/`    | pytest tests of the measurement code, with inputs in `tests/cases/` |
 | `signoff/`  | sign-off configuration, locked limits and the pending list      |
