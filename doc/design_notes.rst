@@ -717,6 +717,20 @@ the runs of dde3c5e and 6087d53; it was met in the run of ec43dbd above. The
 whole loop cost about 19 CPU seconds a simulated nanosecond at 1 ps in the
 run of dde3c5e, and the settling run about 1.8.
 
+The fresh-clone CI run of revision 6ac01e4 took 72.3 minutes of wall time
+and 533.6 CPU minutes on 8 cores. Its CPU minutes a corner, tt / ss / ff,
+were: osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 /
+17.4, loop 73.5 / 66.0 / 76.1 and step 53.7 / 47.9 / 56.9, and bench logic
+took 12.8 at tt alone. Every bench that also ran at ec43dbd took about 1.65
+times its CPU there (loop 215.6 against 129.6 CPU minutes over the three
+corners) with every row figure the same, so the shared cores ran slower
+than in that run. The new work costs about 16 CPU minutes: bench logic
+(its band sweep, one gain, timing and pump-table run, and 13 cold-start runs
+of 1 to 4.6 us) and the three cold starts of bench model at each corner (24
+to 31 CPU seconds each). Bench model at ff and bench logic ended at 65 and
+66 minutes, and the loop bench at ff at 72, so the loop and step benches
+still set the wall time, and ``ci_time`` stands in ``signoff/pending``.
+
 10. Transistor loop by two runs
 ===============================
 
@@ -1443,7 +1457,8 @@ model, hand run, model fitted to the schematic).
 
 Bench model runs the cold start at N = 14, 16 and 18 at its corner. The
 following table gives the lock times and the bands the search landed in,
-from hand runs of bench model (model fitted to the schematic).
+from hand runs of bench model (model fitted to the schematic), which the
+fresh-clone CI run of revision 6ac01e4 repeated to every printed digit.
 
 .. list-table::
    :header-rows: 1

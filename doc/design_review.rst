@@ -404,7 +404,11 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        run cut to its 20 edges, took 43.7 minutes and 310.9 CPU minutes on 8
        cores: under 45 minutes, with 1.3 minutes to spare, and the CPU of
        the same runs has varied by up to a quarter from one clean run to the
-       next (design notes, section 9).
+       next (design notes, section 9). The fresh-clone CI run of 6ac01e4,
+       which adds bench logic and the cold starts of bench model, took 72.3
+       minutes and 533.6 CPU minutes: the benches of both runs took 1.65
+       times the CPU, the new work about 16 CPU minutes, and the loop bench
+       at ff set the end, so ``ci_time`` is listed again.
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded
@@ -477,8 +481,8 @@ taken up with the corners, the doubled wire loads and the flow, and stand in
        edge.
      - bench logic case window_sweep: with 3 ps rms of seeded per-cycle
        jitter on the reference, a leakage ramp into vctrl moves fb from
-       -28.8 to +40.3 ps about the reference, and the loop stays locked (in
-       place).
+       -31.6 to +37.8 ps about the reference, and the loop stays locked (in
+       place; fresh-clone CI run of revision 6ac01e4).
    * - DR-36
      - The model's d_fdiv divider had its ratio fixed when the netlist was
        read, so the ratio select drove nothing.

@@ -32,7 +32,9 @@ The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
 from the fresh-clone run of `.ci/run` at revision ec43dbd, which gave the
-same figures as the hand runs of 0b486ed; CI repeats them on every landing. The osc and spacing benches
+same figures as the hand runs of 0b486ed, and the lock time and logic rows
+from the fresh-clone run at revision 6ac01e4, which repeated every other
+figure; CI repeats them on every landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -81,7 +83,8 @@ Other figures of the same runs follow.
 | ring-to-ring error per 1 % of tail skew | 0.33 ps (tt), 0.68 ps (ss) | osc bench, schematic |
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
 | CPU minutes a corner, tt / ss / ff | osc 13.8 / 12.9 / 15.2, spacing 5.6 / 5.3 / 5.2, model 10.0 / 9.2 / 10.3, loop 44.8 / 38.5 / 46.3, step 31.9 / 27.6 / 34.3 | `.ci/run` in a fresh clone of ec43dbd, 8 cores shared |
-| whole sign-off run | 43.7 minutes of wall time on 8 cores (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; under the 45-minute limit with 1.3 minutes to spare; CPU varies by up to a quarter from run to run on the shared cores | `.ci/run` in fresh clones of ec43dbd, dde3c5e and 6087d53 |
+| the same at 6ac01e4 | osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 / 17.4 (with three cold starts of 0.4 to 0.5 CPU minutes each), loop 73.5 / 66.0 / 76.1, step 53.7 / 47.9 / 56.9, logic 12.8 (tt alone) | `.ci/run` in a fresh clone of 6ac01e4, 8 cores shared |
+| whole sign-off run | 72.3 minutes of wall time on 8 cores (533.6 CPU minutes) at 6ac01e4, over the 45-minute limit (`ci_time` pending); 43.7 minutes (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; the benches of both ec43dbd and 6ac01e4 took 1.65 times the CPU at 6ac01e4, and the loop bench at ff ended last | `.ci/run` in fresh clones of 6ac01e4, ec43dbd, dde3c5e and 6087d53 |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
