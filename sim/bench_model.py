@@ -6,7 +6,7 @@ import shutil
 
 import numpy as np
 
-from sim import blocks, coldstart, deck, loopmodel, measure, waves
+from sim import blocks, budget, coldstart, deck, loopmodel, measure, phasenoise, waves
 
 RATIOS = blocks.RATIOS
 SELECTS = blocks.SELECTS
@@ -17,6 +17,8 @@ AFTER_STEP = 1.0e-6
 OSDI = blocks.OSDI
 BLOCKS = ("detector", "divider", "pumps", "vbp")
 COLD_STOP = 3.2e-6
+NOISE_RATIO = 16
+WORKERS = 4
 
 # =============================================================================
 # Model runs
@@ -93,6 +95,58 @@ def model_response(corner, fit, folder, still_folder, cpu):
 
 
 # =============================================================================
+# Noise budget
+# =============================================================================
+
+SHARES = {"oscillator input pair": "pair", "oscillator tail": "tail", "oscillator load": "load",
+          "bias and vbp path": "bias", "pump 1": "pump1", "pump 2": "pump2", "detector and divider": "detector",
+          "converter": "converter"}
+
+
+def noise_report(corner, fit, result, levels):
+    carrier = fit.ratio * loopmodel.F_REF
+    print(f"# noise budget at N = {fit.ratio}: an estimate from simulated impulse sensitivities and .noise device "
+          f"densities (ngspice's devices are silent in transient), shaped by the fitted model's loop")
+    print(f"# kicks at vbp {levels[0]:.5f} V and vbn {levels[1]:.5f} V held: period {result.kicked['tro'].period * 1e12:.3f} ps"
+          f" (triple ring), {result.kicked['single'].period * 1e12:.3f} ps (single ring)  |  fit residual "
+          f"{result.kicked['tro'].residual * 1e15:.1f} fs  |  half-charge linearity {result.linearity:.2f} %")
+    for name, kicked in result.kicked.items():
+        for node, sensitivity in kicked.sensitivities.items():
+            print(f"# h {name:<6} {node:<3}  dc {sensitivity.dc:+.3e}  rms {sensitivity.rms:.3e} rad/C  "
+                  f"fit residual {sensitivity.residual * 100:.1f} %")
+    for source in result.sources:
+        share = 100 * source.jitter ** 2 / result.total ** 2
+        print(f"# jitter {source.name:<24} {source.jitter * 1e12:7.3f} ps rms  {share:5.1f} % of the power  "
+              f"L(1 MHz) {budget.dbc(source.phase[0]):7.1f} dBc/Hz")
+        deck.figure(f"jitter_{SHARES[source.name]}_ps", source.jitter * 1e12)
+    buffer = result.coupling["buffer"]
+    print(f"# jitter {'of which vbp buffer and Rz':<24} {buffer.jitter * 1e12:7.3f} ps rms")
+    deck.figure("jitter_vbp_buffer_ps", buffer.jitter * 1e12)
+    deck.figure("jitter_rms_ps", result.total * 1e12)
+
+    tro = sum(result.tro.values())
+    single = sum(result.single.values())
+    figures = {"kbp_alone_ghz_per_v": result.gains[0] / 1e9, "kbn_alone_ghz_per_v": result.gains[1] / 1e9,
+               "kick_linearity_pct": result.linearity, "vbp_noise_10mhz_nv": np.sqrt(result.bias.vbp[10]) * 1e9,
+               "converter_noise_uv": result.converter_rms * 1e6, "detector_bound_fs": result.detector_jitter * 1e15,
+               "tro_pn_1mhz_dbc": budget.dbc(tro[0]), "single_ring_pn_1mhz_dbc": budget.dbc(single[0]),
+               "ring_coupling_gain_db": budget.dbc(single[0]) - budget.dbc(tro[0]),
+               "coupling_m": result.coupling["m"], "gate_to_source_deg": np.degrees(result.coupling["theta"]),
+               "paper_coupling_gain_db": result.coupling["paper_tro_db"], "noise_cpu_s": result.cpu}
+    for name, value in figures.items():
+        deck.figure(name, value)
+    print(f"# coupled rings: Cc {result.coupling['cc'] * 1e15:.1f} fF, cs second harmonic "
+          f"{result.coupling['amplitude'] * 1e3:.2f} mV, tail {result.coupling['tail'] * 1e6:.1f} uA; the reference "
+          f"paper's expressions give {result.coupling['paper_tro_db']:.2f} dB for three rings over one at this M and "
+          f"delay, the runs {figures['ring_coupling_gain_db']:.2f} dB (twelve cells against four, no limit)")
+
+    # phase noise by source for the plot
+    columns = [phasenoise.FREQS] + [source.phase for source in result.sources]
+    names = ["frequency"] + [SHARES[source.name] for source in result.sources]
+    np.savetxt(corner.folder / "noise_budget.txt", np.column_stack(columns), header=" ".join(names), comments="")
+
+
+# =============================================================================
 # Bench
 # =============================================================================
 
@@ -109,8 +163,13 @@ def main():
     # cold start with the logic at each ratio, beside them
     cold_folders = {ratio: coldstart.prepare(corner, fits, coldstart.Case(f"n{ratio}", ratio, stop=COLD_STOP))
                     for ratio in fits}
-    logs = deck.run_all(list(model_folders.values()) + list(still_folders.values()) + list(cold_folders.values()),
-                        workers=3)
+    # kick runs of the noise budget at the bias block's levels, the longest runs first
+    noise_fit = fits[NOISE_RATIO]
+    levels_folder = phasenoise.prepare_bias(corner, noise_fit, "bias_levels")
+    levels = phasenoise.bias_levels(deck.run_all([levels_folder])[levels_folder][0])
+    kick_folders = phasenoise.prepare_kick_runs(corner, noise_fit, levels)
+    logs = deck.run_all(list(kick_folders.values()) + list(model_folders.values()) + list(still_folders.values())
+                        + list(cold_folders.values()), workers=WORKERS)
     responses = {ratio: model_response(corner, fits[ratio], folder, still_folders[ratio], logs[folder][1])
                  for ratio, folder in model_folders.items()}
 
@@ -156,6 +215,8 @@ def main():
         deck.figure("lock_time_us", lock_times[16] * 1e6)
     if None not in lock_times.values():
         deck.figure("lock_time_worst_us", max(lock_times.values()) * 1e6)
+
+    noise_report(corner, noise_fit, phasenoise.finish(corner, noise_fit, kick_folders, logs, workers=WORKERS), levels)
 
     bandwidths = [response.bandwidth / 1e6 for response in responses.values()]
     deck.figure("bandwidth_min_mhz", min(bandwidths))

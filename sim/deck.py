@@ -63,8 +63,10 @@ def corner_from_env():
 # run at another step for that comparison (make step-check). The cold-start
 # model holds no transistor, and its oscillator bounds its own step, 20 points
 # a cycle with finer steps at each crossing that the divider slices.
+# The kick runs of the noise budget take 1.25 ps, 200 points a cycle, where
+# shifts from 1 ps differ by about 3 %.
 STEPS = {"osc": 2e-12, "spacing": 2e-12, "model": 1e-12, "loop": 1e-12, "step": 1e-12, "settle": 2e-12,
-         "coldstart": 10e-12}
+         "coldstart": 10e-12, "kick": 1.25e-12}
 HAND_STEP = 1e-12
 STEP = HAND_STEP
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py  Tuning curves, lock transient and step response for the datasheet
+# plots.py  Datasheet plots from the bench runs
 # =============================================================================
 import argparse
 import re
@@ -76,11 +76,34 @@ def step(step_log, out):
     two_curves(curves, ("reference edge after the step", "phase error, steps"), "Phase step of 40 ps at tt, bench step", out)
 
 
+def phase_noise(table, corner, out):
+    """Phase noise by source after the loop, from the noise budget that bench model writes."""
+    lines = Path(table).read_text().splitlines()
+    names = lines[0].split()
+    values = np.loadtxt(lines[1:], ndmin=2)
+    if names[0] != "frequency" or values.shape[1] != len(names) or values.shape[0] < 2:
+        raise SystemExit(f"{table}: not a noise budget table")
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for index, name in enumerate(names[1:], 1):
+        axes.semilogx(values[:, 0], 10 * np.log10(np.maximum(values[:, index], 1e-30) / 2), label=name)
+    total = values[:, 1:].sum(axis=1)
+    axes.semilogx(values[:, 0], 10 * np.log10(total / 2), "k", linewidth=2, label="total")
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], 10 * np.log10(total.max() / 2) - 60))
+    axes.set_xlabel("offset, Hz")
+    axes.set_ylabel("L, dBc/Hz")
+    axes.set_title(f"Phase noise by source at {corner}, N = 16, bench model (estimate)", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from bench runs")
     parser.add_argument("--osc", help="command.log of bench osc at tt")
     parser.add_argument("--loop", help="run folder of bench loop at tt")
     parser.add_argument("--step", help="command.log of bench step at tt")
+    parser.add_argument("--noise", help="noise_budget.txt of bench model at the worst corner")
+    parser.add_argument("--noise-corner", default="ss", help="the corner of that table")
     args = parser.parse_args()
     if args.osc:
         tuning(args.osc, DOC / "tuning_tt.png")
@@ -88,6 +111,8 @@ def main():
         lock(args.loop, DOC / "lock_tt.png")
     if args.step:
         step(args.step, DOC / "step_tt.png")
+    if args.noise:
+        phase_noise(args.noise, args.noise_corner, DOC / "phase_noise.png")
 
 
 if __name__ == "__main__":
