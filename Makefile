@@ -41,7 +41,8 @@ signoff: build
 
 plots: setup
 	$(PYTHON) -m sim.plots --osc build/signoff/pll/spec/osc/tt/command.log --loop build/signoff/pll/spec/loop/tt \
-	  --step build/signoff/pll/spec/step/tt/command.log
+	  --step build/signoff/pll/spec/step/tt/command.log \
+	  --noise build/signoff/pll/spec/model/ss/noise_budget.txt --noise-corner ss
 
 # oscillator of the loop model
 .PHONY: model

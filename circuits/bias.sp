@@ -4,9 +4,9 @@
 .subckt bias vctrl vbp vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 band0 band1 band2 hold vdd vss
 
 * window centre
-Rm1   vdd   vmid  {100k*res_scale}              $ only gates hang on vmid
-Rm2   vmid  vss   {100k*res_scale}              $ as Rm1
-Cm    vmid  vss   {2p*cap_scale}                $ divider noise rolled off above 1 MHz
+Rm1   vdd   vmid  {50k*res_scale}               $ only gates hang on vmid, half of 100k for half the noise power
+Rm2   vmid  vss   {50k*res_scale}               $ as Rm1
+Cm    vmid  vss   {4p*cap_scale}                $ divider noise rolled off above 1.6 MHz, 100 ns settling kept
 
 * replica cell, one input fully on, tuned gate on its own low output
 Xrep  vdd vss rh rl rcs rl vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vdd vss cell
@@ -14,18 +14,18 @@ Xrep  vdd vss rh rl rcs rl vbf vbn bf0 bf1 bf2 bn0 bn1 bn2 vdd vss cell
 * replica amplifier
 * Two degenerated pairs compare the replica level with vctrl and with vmid, so
 * the level settles between them and vbp spans half the vctrl window.
-Nta   ta    vbn   vss   vss nmos_lvt l=40n nfin=24  $ 60 uA a pair for the noise, self-biased from vbn
-Ntb   tb    vbn   vss   vss nmos_lvt l=40n nfin=24  $ as Nta
-Na1   am    rl    sa1   vss nmos_lvt l=40n nfin=32  $ long and wide for flicker
-Na2   vbn   vctrl sa2   vss nmos_lvt l=40n nfin=32  $ as Na1
-Nb1   am    rl    sb1   vss nmos_lvt l=40n nfin=32  $ as Na1
-Nb2   vbn   vmid  sb2   vss nmos_lvt l=40n nfin=32  $ as Na1
-Rsa1  sa1   ta    {1.25k*res_scale}             $ keeps the pair linear over the window
-Rsa2  sa2   ta    {1.25k*res_scale}             $ as Rsa1
-Rsb1  sb1   tb    {1.9k*res_scale}              $ weights vmid below vctrl
-Rsb2  sb2   tb    {1.9k*res_scale}              $ as Rsb1
-Nam   am    am    vdd   vdd pmos_lvt l=40n nfin=6   $ strong inversion, least noise current per uA
-Nao   vbn   am    vdd   vdd pmos_lvt l=40n nfin=6   $ as Nam
+Nta   ta    vbn   vss   vss nmos_lvt l=40n nfin=48  $ 120 uA a pair, half the noise power of 60 uA at vbp and vbn
+Ntb   tb    vbn   vss   vss nmos_lvt l=40n nfin=48  $ as Nta
+Na1   am    rl    sa1   vss nmos_lvt l=40n nfin=64  $ long and wide for flicker
+Na2   vbn   vctrl sa2   vss nmos_lvt l=40n nfin=64  $ as Na1
+Nb1   am    rl    sb1   vss nmos_lvt l=40n nfin=64  $ as Na1
+Nb2   vbn   vmid  sb2   vss nmos_lvt l=40n nfin=64  $ as Na1
+Rsa1  sa1   ta    {0.625k*res_scale}            $ keeps the pair linear over the window at twice the current
+Rsa2  sa2   ta    {0.625k*res_scale}            $ as Rsa1
+Rsb1  sb1   tb    {0.95k*res_scale}             $ weights vmid below vctrl
+Rsb2  sb2   tb    {0.95k*res_scale}             $ as Rsb1
+Nam   am    am    vdd   vdd pmos_lvt l=40n nfin=12  $ strong inversion, least noise current per uA
+Nao   vbn   am    vdd   vdd pmos_lvt l=40n nfin=12  $ as Nam
 
 * minimum-current clamp
 Ncl   vdd   vbp   vbn   vss nmos_lvt l=40n nfin=2   $ off in the window, pulls vbn up when the tails starve

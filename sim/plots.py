@@ -92,7 +92,7 @@ def phase_noise(table, corner, out):
     axes.set_xlabel("offset, Hz")
     axes.set_ylabel("L, dBc/Hz")
     axes.set_title(f"Phase noise by source at {corner}, N = 16, bench model (estimate)", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=3, loc="lower left")
     figure.tight_layout()
     figure.savefig(out)
 
