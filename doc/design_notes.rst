@@ -731,6 +731,33 @@ to 31 CPU seconds each). Bench model at ff and bench logic ended at 65 and
 66 minutes, and the loop bench at ff at 72, so the loop and step benches
 still set the wall time, and ``ci_time`` stands in ``signoff/pending``.
 
+The noise budget adds its runs to bench model (section 14). The following
+table gives their CPU minutes a corner from the hand runs of bench model at
+revision 8b7c927, three corners at once on 8 shared cores beside three loop
+and step benches. The 48 cell and converter ``.noise`` runs a corner take
+under 0.1 CPU minutes together. Bench model then took 23.4, 20.7 and 23.4
+CPU minutes at tt, ss and ff, against 12.8 and 12.6 at tt and ss without
+the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run, step
+     - ns simulated
+     - CPU minutes, tt / ss / ff
+   * - kick_tro, 1.25 ps
+     - 24.6
+     - 4.05 / 3.83 / 4.33
+   * - kick_half, 1.25 ps
+     - 13.0
+     - 2.22 / 1.85 / 2.21
+   * - kick_single, 1.25 ps
+     - 16.8
+     - 2.86 / 2.43 / 2.79
+   * - bias, pump, cell and converter noise
+     - none
+     - 0.36 / 0.17 / 0.25
+
 10. Transistor loop by two runs
 ===============================
 
@@ -1526,3 +1553,270 @@ following table lists the cases and what each adds.
      - after lock, 3 ps rms of seeded per-cycle jitter on the reference and
        a leakage ramp that moves fb 25 ps or more either side of it: lock
        held throughout
+
+14. Noise budget
+================
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient, so the random jitter is an estimate. It is built from the rings'
+impulse sensitivity, measured with charge kicks in transient, and from device
+noise densities, taken with ``.noise`` at bias points along the cycle. Each
+source is shaped by the fitted model's loop at the corner and N = 16 and
+integrated from 1 to 100 MHz (``sim/phasenoise.py``, ``sim/budget.py``).
+Bench model runs the budget at every corner and prints ``jitter_rms_ps``
+with each source's share. No noiseless transient run is read as jitter.
+
+14.1 Impulse sensitivity
+------------------------
+
+The kick bench (``benches/kick.sp``) holds the TRO with its converters,
+release and divider at 4.0 GHz, with vbp, vbn and vbf held by ideal sources
+at the bias block's levels for vctrl at the N = 16 lock point. The levels
+come from an operating point of the bias block with the twelve cells as its
+load (``benches/bias_fm.sp``), so that the kicks see the cells and
+converters alone (DR-37). Forty kicks of 0.4 fC, triangles of 2 ps base,
+alternate between output o1n of ring 0 and the common-source node of the
+same cell, one every two periods at a seeded place in the cycle from 4.5 ns.
+A least-squares fit over the rising and falling crossings of all twelve
+pairs gives the period and each kick's step of phase, with crossings within
+0.6 of a period after a kick left out. The fit's residual is 31 to 89 fs.
+A four-harmonic Fourier series of phase over charge then gives each node's
+sensitivity h(x), with x measured from the rising crossing of o1p - o1n.
+The other output of the pair takes h half a cycle on.
+
+Linearity is checked by repeating the first eight kicks at half the charge.
+Twice their shifts differ from the full-charge shifts by 3.5, 2.5 and 2.6 %
+rms at tt, ss and ff. After the kicks the same run steps the held vbp by 2 mV
+and then vbn by 2 mV, which gives each gain with the other node held. A
+current step, as the osc bench uses, cannot move a node held by a source, so
+the held level is stepped instead. The kick runs take a maximum step of
+1.25 ps (200 points a cycle), where hand runs at tt gave shifts within 3 %
+of those at 1 ps. The single-ring figure comes from a third run of the same
+bench with the twelve coupling capacitors set to 1e-21 F, twenty-four kicks
+and ring 0's crossings alone.
+
+The following table gives the sensitivities and gains from the hand runs of
+bench model at revision 8b7c927, with the model fitted to the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - h of o1n, dc and rms, 1e12 rad/C
+     - 1.00, 9.30
+     - 1.43, 12.72
+     - 0.82, 7.27
+   * - h of cs, dc and rms, 1e12 rad/C
+     - -2.45, 4.78
+     - -1.51, 3.90
+     - -1.75, 5.01
+   * - gain from vbp alone, GHz/V
+     - -8.57
+     - -6.81
+     - -10.86
+   * - gain from vbn alone, GHz/V
+     - +17.19
+     - +13.49
+     - +16.08
+
+14.2 Device noise
+-----------------
+
+Sixteen points spread over one clean period of the kick run freeze the
+kicked cell (``benches/cell_noise.sp``). Every terminal is held at its level
+at that point, and ``.noise`` senses the current into outn, into cs and into
+outp in three runs, from 1 to 100 MHz without KLU. A device between two
+sensed nodes shows alike in both. Each device's channel density is split
+into white and flicker (the model's 1/f generator). White noise enters the
+phase through the mean over the cycle of h squared times the density at the
+same point, and flicker through the square of the mean of h times its
+amplitude, so the cyclostationary weighting comes from the same points. The
+twelve cells add in power. Devices are grouped as input pair, tail (with the
+band units) and load (diode, tuned and fixed shares, band units and the gate
+capacitors).
+
+The bias block is one source. The bias bench adds the noise at vbp and at
+vbn in amplitude through two controlled sources that carry the gains from
+each node alone, so that every device of the replica amplifier, the zero
+resistor, the window divider and the replica cell adds once, with its sign,
+and vbn reaches all twelve tails together (DR-37). vctrl sits on C1 through
+100 kOhm, and the bench's vbp node holds Rz and the cells' gates, so the
+vbp path's own transfer is in the result. Its frequency noise enters at the
+oscillator.
+
+Each pump's output noise is taken with up and dn both on, its output held at
+the loop's vctrl or vbp (``benches/pump_noise.sp``), and weighted by the
+reset pulse's measured length over the reference period (45.0 ps of 4 ns
+at tt, DR-38). Pump 1 reaches the output through C1 and the gain from vctrl,
+pump 2 through Rz parallel with the vbp node's capacitance and the gain from
+vbp alone. The converter's input noise is taken at the ring's common mode at
+the crossing (``benches/c2c_noise.sp``), once a cycle, and turned into time
+by the differential slope of the ring output there (8.4, 7.3 and 8.9 mV/ps
+at tt, ss and ff). The PFD and divider have no noise run. Their term is a
+bound of kT/C on ten switching nodes of 0.5 fF each, turned into time by the
+PFD's edge, and it is listed in ``signoff/pending`` as not taken from
+``.noise``.
+
+14.3 Jitter by source
+---------------------
+
+The oscillator and the bias block are shaped by the loop's error transfer,
+the PFD and divider by its closed-loop transfer times N, and the pumps by
+their own paths. The converter is not shaped, since it follows the loop.
+The reference is taken as noiseless. The following table gives each source's
+integrated jitter from 1 to 100 MHz at N = 16, from the hand runs of bench
+model at revision 8b7c927 (model fitted to the schematic). It is an
+estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, ps rms
+     - tt
+     - ss
+     - ff
+     - plan
+   * - oscillator, input pair
+     - 0.61
+     - 0.87
+     - 0.50
+     - 2.0 in all
+   * - oscillator, load
+     - 0.75
+     - 1.02
+     - 0.61
+     -
+   * - oscillator, tail
+     - 0.39
+     - 0.31
+     - 0.42
+     -
+   * - bias block with the vbp path
+     - 2.51
+     - 2.58
+     - 2.34
+     - 1.2
+   * - of which the replica cell and Rz
+     - 1.43
+     - 1.40
+     - 1.41
+     -
+   * - pump 1, weighted by its on-time
+     - 0.07
+     - 0.07
+     - 0.07
+     - 0.8 for both
+   * - pump 2, weighted by its on-time
+     - 0.18
+     - 0.20
+     - 0.17
+     -
+   * - PFD and divider, kT/C bound
+     - 0.03
+     - 0.05
+     - 0.02
+     - 0.5
+   * - converter
+     - 0.02
+     - 0.04
+     - 0.01
+     - 0.5
+   * - root sum square (limit 4.0, stretch 3.0)
+     - 2.73
+     - 2.93
+     - 2.51
+     - 2.6
+
+Both the binding row and the stretch row hold at every corner, with ss the
+worst. The bias block carries 78 to 87 % of the power. Before the replica
+amplifier was scaled, the budget gave 3.39, 3.59 and 3.12 ps with the bias
+block at 3.22, 3.31 and 2.99 ps (failure notes, section 12). The noise on vbp
+alone at 10 MHz is 10.0, 12.9 and 8.2 nV/sqrt(Hz) at tt, ss and ff, above the
+10 nV/sqrt(Hz) of the plan at ss. Rz alone gives 8.1 nV/sqrt(Hz) at tt and
+10.1 at ss (4.6 kOhm at 125 C), so the plan's line can hold at ss only with
+a smaller Rz and more pump 2 current (DR-19), which would move the static
+phase error and the spur as well. Because the total meets both rows, that
+change is left for the corners' work on the pumps.
+
+The free-running TRO gives -87.9, -85.7 and -89.1 dBc/Hz at 1 MHz from its
+cells (tt, ss, ff). At 2.73 ps and the loop's 9.01 mW at tt (loop bench,
+transistor run at revision af04a22), the jitter figure of merit
+10 log10((sigma / 1 s)^2 (P / 1 mW)) is -221.7 dB.
+
+The plot below, drawn by ``sim/plots.py`` from ``noise_budget.txt`` of the
+hand run of bench model at ss, revision 8b7c927, gives each source's phase
+noise after the loop at the worst corner.
+
+.. image:: phase_noise.png
+
+14.4 Coupled-ring expressions
+-----------------------------
+
+The reference paper's expressions for one, two and three coupled rings
+(Wang and Dai, Section III, expressions (4), (8) and (9)) are evaluated in
+``sim/coupled.py``. M is 4 Cc w0 As / Ibias with As the second-harmonic
+amplitude of the common-source node over the clean period of the kick run
+and Ibias the held cell's tail current averaged over its bias points. The
+gate-to-source delay is twice the phase of the cell's input fundamental less
+the phase of its common-source second harmonic. The expression for three
+rings is used as printed, det(P^2 + C^3), which is the one reading that gives
+the paper's 7.4 dB at M = 0.2 and a delay of 40 degrees (7.14 dB here) and
+does not move with the offset. It grows without bound as M falls, so it is
+read only near M of 0.1 to 0.2.
+
+The single-ring figure is ring 0 of the kick bench with the coupling
+capacitors removed, its four cells at its own bias points and sensitivity.
+``ring_coupling_gain_db`` is its phase noise at 1 MHz less the TRO's, a
+figure with no limit. It compares four cells with twelve, so 4.8 dB of it is
+the power. The following table sets the runs beside the expressions (hand
+runs of bench model at revision 8b7c927).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Cc, fF
+     - 30.0
+     - 34.5
+     - 25.5
+   * - cs second harmonic, mV
+     - 19.6
+     - 10.5
+     - 29.6
+   * - tail current a cell, uA
+     - 373
+     - 302
+     - 481
+   * - M
+     - 0.158
+     - 0.121
+     - 0.158
+   * - gate-to-source delay, degrees
+     - 44.3
+     - 52.9
+     - 32.8
+   * - three rings over one, expressions, dB
+     - 8.57
+     - 9.72
+     - 10.65
+   * - single ring at 1 MHz, runs, dBc/Hz
+     - -77.5
+     - -79.7
+     - -75.0
+   * - ring_coupling_gain_db, runs
+     - 10.39
+     - 5.96
+     - 14.09
+
+The runs and the expressions agree in size at tt but not in their spread.
+The single ring runs at 3.56, 3.75 and 3.43 GHz without the coupling's load
+(tt, ss, ff), with its own swing and sensitivity, and at ff its
+common-source sensitivity is more than ten times the TRO's, so the single-ring
+figure is not at the same operating point as the TRO's. The paper's model
+takes ideal hard-limiting cells with resistive loads.

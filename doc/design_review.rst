@@ -260,7 +260,13 @@ status.
      - serious
      - More pump 2 current with a smaller zero resistance, and filtering at
        the replica output.
-     - row jitter with jitter by source (planned, noise budget).
+     - row jitter with jitter by source, bench model (in place). The
+       budget showed the replica amplifier, not the buffer alone, as the
+       larger part, so the amplifier was scaled to twice its current
+       instead. The bias block gives 2.51, 2.58 and 2.34 ps and the budget
+       2.73, 2.93 and 2.51 ps at tt, ss and ff (hand runs of bench model at
+       revision 8b7c927). vbp noise is 12.9 nV/sqrt(Hz) at ss, where Rz
+       alone gives 10.1, so the smaller Rz stays open with the pumps.
    * - DR-20
      - The loop bench stops with "timestep too small" at ff.
      - serious
@@ -499,10 +505,17 @@ taken up with the corners, the doubled wire loads and the flow, and stand in
      - serious
      - The oscillator's own term from runs with ideal bias sources, the bias
        block as one source at vbp and vbn.
-     - row jitter (planned with the noise budget, ``noise_budget`` pending).
+     - row jitter, bench model (in place): kicks with vbp, vbn and vbf held,
+       the gain from vbn alone from a 2 mV step of the held level (+17.2,
+       +13.5 and +16.1 GHz/V at tt, ss and ff), and the bias bench adding
+       every device at vbp and vbn in amplitude (hand runs of bench model
+       at revision 8b7c927).
    * - DR-38
      - Pump noise taken as continuous is about 70 times too high in power.
      - moderate
      - Each pump's noise weighted by its measured on-time, through its own
        path.
-     - row jitter (planned with the noise budget, ``noise_budget`` pending).
+     - row jitter, bench model (in place): each pump weighted by the reset
+       pulse over the reference period (45.0 ps of 4 ns at tt), pump 1 at
+       0.07 ps and pump 2 at 0.17 to 0.20 ps at every corner (hand runs of
+       bench model at revision 8b7c927).

@@ -608,3 +608,52 @@ the loop model (bench logic, hand runs at tt).
      - The case sets its reference from band 7's fitted frequency, 16 counts
        slow of 64 (6.4 GHz at tt), and passes. Case edge_outside keeps the
        target just past the reach.
+
+12. Noise budget
+================
+
+The following table lists the failures met while the noise budget was built,
+from hand runs of its benches at N = 16 with the model fitted to the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Kicks from 2 ns gave phase shifts with a drift between them, and a
+       fit residual several times the later one.
+     - The rings were still settling from their release, so the period was
+       not yet constant.
+     - Crossings are taken from 3.5 ns and the first kick lands at 4.5 ns,
+       after three clean periods that set the period. The residual is 31 to
+       89 fs.
+   * - Kick runs prepared beside each other stopped on a missing vmid
+       ramp file.
+     - Each run started the shared vmid ramp run of the corner at once.
+     - The kick runs hold vbp, vbn and vbf by sources, so they take no
+       vmid start and skip the ramp run.
+   * - The first budget gave 3.39, 3.59 and 3.12 ps at tt, ss and ff, within
+       4.0 ps but over the 3.0 ps stretch, with the bias block at 3.22, 3.31
+       and 2.99 ps against its 1.2 ps line, and vbp noise of 11.6, 15.1 and
+       9.4 nV/sqrt(Hz) at 10 MHz (hand runs at revision 9d7e01c, bias block
+       of revision 1b205a3).
+     - The replica amplifier, not the replica cell: at tt Rz gives 1.31 ps,
+       the PMOS mirror 1.21 and 1.03 ps, the four degeneration resistors 0.75
+       to 0.84 ps each, the window divider 0.86 ps each and the pairs 0.54 to
+       0.70 ps each. Its noise moves vbp and vbn so that both pull the
+       frequency the same way: 1.96 ps through vbp alone, 1.58 ps through
+       vbn alone, 3.22 ps together.
+     - Amplifier at twice the current (tails 48 fins, pairs 64, mirror 12,
+       degeneration 0.625 and 0.95 kOhm) and the divider at 50 kOhm with
+       4 pF. Every level stays within 7 uV and the divider keeps its 100 ns.
+       The bias block gives 2.51, 2.58 and 2.34 ps and the budget 2.73,
+       2.93 and 2.51 ps (hand runs of bench model at revision 8b7c927); vbp
+       noise is 10.0, 12.9 and 8.2 nV/sqrt(Hz).
+   * - vbp noise stays over 10 nV/sqrt(Hz) at ss after the fix.
+     - Rz alone gives 10.1 nV/sqrt(Hz) at ss (4.6 kOhm at 125 C).
+     - Not changed. A smaller Rz needs more pump 2 current (DR-19), which
+       moves the static phase error and the spur. The jitter rows hold at
+       every corner without it.

@@ -34,7 +34,8 @@ wire loads and 10 fF phase loads) and name their bench and corner. They are
 from the fresh-clone run of `.ci/run` at revision ec43dbd, which gave the
 same figures as the hand runs of 0b486ed, and the lock time and logic rows
 from the fresh-clone run at revision 6ac01e4, which repeated every other
-figure; CI repeats them on every landing. The osc and spacing benches
+figure; the jitter rows are from hand runs of bench model at revision
+8b7c927. CI repeats them on every landing. The osc and spacing benches
 run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
 that are not met or not built stand in `signoff/pending` with their reason.
 
@@ -62,7 +63,9 @@ that are not met or not built stand in `signoff/pending` with their reason.
 | logic_bench | 0 failures | 0 over 13 cases | logic bench, RTL inside the model fitted at tt | met |
 | logic_cases | at least 8 | 13 | logic bench | met |
 | logic_reset | 0 unknown outputs | 0 | logic bench, Icarus reset test | met |
-| jitter | at most 4 ps rms | no noise budget yet | | pending |
+| jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic, hand runs of 8b7c927 | met |
+| jitter_stretch | at most 3 ps rms | 2.93 ps at ss, as above | as above | met |
+| coupling_gain | no limit | 10.39 dB (tt), 5.96 dB (ss), 14.09 dB (ff), one ring of four cells against twelve | as above | printed |
 | flow rows | see `signoff/pll.limits.toml` | the logic has not been through the flow yet | | pending |
 
 A run counts as locked only when the last 15 reference-to-feedback offsets
@@ -77,6 +80,9 @@ Other figures of the same runs follow.
 | figure | value | run |
 |---|---|---|
 | gain from vbp alone near 4 GHz | -7.3 GHz/V (tt, band 3) | osc bench, schematic |
+| gains with the other bias node held, vbp and vbn | -8.57 and +17.19 GHz/V (tt) | kick runs of the model bench, schematic, hand run of 8b7c927 |
+| free-running TRO phase noise at 1 MHz | -87.9 (tt), -85.7 (ss), -89.1 (ff) dBc/Hz | as above |
+| jitter figure of merit | -221.7 dB at 2.73 ps and 9.01 mW (tt) | model bench and loop bench |
 | its compression over a 20 uA kick | 55 to 71 % | osc bench, tt ss ff, schematic |
 | gain from vctrl at the preset | -7.2 to -10.0 GHz/V | osc bench, tt ss ff, schematic |
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
@@ -94,6 +100,13 @@ run and then the transistor run of the loop bench.
 ![Tuning at tt](doc/tuning_tt.png)
 ![Lock from a phase step at tt](doc/lock_tt.png)
 ![Step response at tt, transistor loop and model](doc/step_tt.png)
+
+The phase-noise plot is drawn by the same script from the noise budget of the
+hand run of bench model at ss, the worst corner, at revision 8b7c927. The
+random jitter is an estimate from impulse sensitivities and device noise,
+because ngspice's devices are silent in transient (design notes, section 14).
+
+![Phase noise by source at ss](doc/phase_noise.png)
 
 ## 3. Running
 
