@@ -119,9 +119,8 @@ def noise_report(corner, fit, result, levels):
         print(f"# jitter {source.name:<24} {source.jitter * 1e12:7.3f} ps rms  {share:5.1f} % of the power  "
               f"L(1 MHz) {budget.dbc(source.phase[0]):7.1f} dBc/Hz")
         deck.figure(f"jitter_{SHARES[source.name]}_ps", source.jitter * 1e12)
-    buffer = result.coupling["buffer"]
-    print(f"# jitter {'of which vbp buffer and Rz':<24} {buffer.jitter * 1e12:7.3f} ps rms")
-    deck.figure("jitter_vbp_buffer_ps", buffer.jitter * 1e12)
+    print(f"# jitter {'of which replica cell, Rz':<24} {result.buffer.jitter * 1e12:7.3f} ps rms")
+    deck.figure("jitter_vbp_buffer_ps", result.buffer.jitter * 1e12)
     deck.figure("jitter_rms_ps", result.total * 1e12)
 
     tro = sum(result.tro.values())

@@ -203,14 +203,15 @@ class Kicked:
     sensitivities: dict
 
 
-def kick_response(data, plan, before=None):
-    """Period, each kick's place and phase shift (rad), and h of each node, from one kick run."""
+def kick_response(data, plan, period, before=None):
+    """Period, each kick's place and phase shift (rad), and h of each node, from one kick run.
+    period is the nominal one, which sets the guard after each kick."""
     crossings = []
     for pair in plan.pairs:
         for times in isf.pair_crossings(data, pair):
             crossings.append(times if before is None else times[times < before])
     times = np.array([kick.time for kick in plan.kicks])
-    period, shifts, residual = isf.kick_shifts(crossings, times, CLEAN_START, GUARD / (loopmodel.F_REF * 16))
+    period, shifts, residual = isf.kick_shifts(crossings, times, CLEAN_START, GUARD * period)
     reference = isf.pair_crossings(data, REFERENCE_PAIR)[0]
     phases = isf.kick_phases(reference, times, period)
     turned = -2 * np.pi * shifts / period
@@ -350,6 +351,7 @@ class Result:
     gains: tuple
     linearity: float
     bias: Bias
+    buffer: budget.Source
     converter_rms: float
     slope: float
     detector_jitter: float
@@ -367,9 +369,8 @@ def finish(corner, fit, kick_folders, kick_logs, workers=4):
     carrier = fit.ratio * loopmodel.F_REF
     schedule = plans(1 / carrier)
     data = {name: waves.read_wrdata(folder / "kick.txt") for name, folder in kick_folders.items()}
-    kicked = {"tro": kick_response(data["tro"], schedule["tro"]),
-              "single": kick_response(data["single"], schedule["single"]),
-              "half": kick_response(data["half"], schedule["half"], before=schedule["half"].level_steps[0])}
+    kicked = {name: kick_response(data[name], schedule[name], 1 / carrier) for name in ("tro", "single")}
+    kicked["half"] = kick_response(data["half"], schedule["half"], 1 / carrier, before=schedule["half"].level_steps[0])
     gains = level_gains(data["half"], schedule["half"])
     linearity = linearity_pct(kicked["tro"], kicked["half"])
 
@@ -395,16 +396,17 @@ def finish(corner, fit, kick_folders, kick_logs, workers=4):
                                                       corner.vdd)
     sources = budget.shaped_sources(FREQS, fit, carrier, tro, budget.frequency_noise_phase(FREQS, bias.frequency),
                                     converter, pump1, pump2, detector)
-    buffer = budget.shaped_sources(FREQS, fit, carrier, {}, budget.frequency_noise_phase(FREQS, bias.buffer),
-                                   np.zeros_like(FREQS), 0 * pump1, 0 * pump2, 0 * detector)[0]
-    buffer.name = "vbp buffer and zero resistor (part of the bias)"
+    error = budget.loop_transfers(FREQS, fit)[0]
+    shaped = np.abs(error) ** 2 * budget.frequency_noise_phase(FREQS, bias.buffer)
+    buffer = budget.Source("replica cell and Rz, part of the bias", shaped,
+                           budget.integrated_jitter(FREQS, shaped, carrier))
 
     tail = float(np.mean([tail_current(logs[folder][0]) for folder in cell_folders["tro"]]))
     coupling = coupled_figures(data["tro"], kicked["tro"].period, starts["tro"], kick_logs[kick_folders["tro"]][0],
                                tail)
     cpu = sum(log[1] for log in logs.values())
-    return Result(sources, budget.total_jitter(sources), tro, single, kicked, gains, linearity, bias, converter_rms,
-                  slope, detector_jitter, coupling | {"buffer": buffer}, cpu)
+    return Result(sources, budget.total_jitter(sources), tro, single, kicked, gains, linearity, bias, buffer,
+                  converter_rms, slope, detector_jitter, coupling, cpu)
 
 
 def coupled_figures(data, period, start, log, tail):
