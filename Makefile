@@ -8,7 +8,7 @@ CORNER   ?= tt
 STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl crossings
 
 all: build
 
@@ -81,6 +81,11 @@ ratios: build
 	for ratio in 14 18; do \
 	  PHORX_RATIO=$$ratio $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/ratios/n$$ratio; \
 	done
+
+# block benches where the operating ranges cross, outside CI, summary in doc/crossings.rst
+crossings: build
+	$(PYTHON) -m sim.crossings run
+	$(PYTHON) -m sim.crossings summary
 
 # a bench at 1 ps beside its own step, for the step table of the design notes
 step-check: build

@@ -144,6 +144,10 @@ else
   let slope2 = (q2lead - q2lag)/(2*delay)
   let q2locked_fc = (q2zero - slope2*offset)*1e15
   let slope2_ua = slope2*1e6
+  let q2zero_fc = q2zero*1e15
+  let q2lag_fc = q2lag*1e15
+  let q2lead_fc = q2lead*1e15
+  let step_ps = delay*1e12
   echo "pump_vbn = $&level"
   echo "pump_charge_settle_fc = $&settle_fc"
   echo "pump_charge_zero_fc = $&zero_fc"
@@ -154,6 +158,10 @@ else
   echo "pump_offset_ps = $&offset_ps"
   echo "pump2_slope_ua = $&slope2_ua"
   echo "pump2_charge_locked_fc = $&q2locked_fc"
+  echo "pump2_charge_zero_fc = $&q2zero_fc"
+  echo "pump2_charge_lag_fc = $&q2lag_fc"
+  echo "pump2_charge_lead_fc = $&q2lead_fc"
+  echo "pump_step_ps = $&step_ps"
 end
 print @n.xcp.nref[delvtrand] @n.xpfd.nrqp[delvtrand]
 echo PHORX_RUN_COMPLETE

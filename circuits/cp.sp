@@ -174,42 +174,45 @@ Ndn2_dummy   dummy         dnb      dn2_drain     vss nmos_lvt l=20n nfin=8   $ 
 * dummy follower
 * The dummy node is held at vctrl so that the steered drains do not move when
 * the switches change over. Two mirrored halves cover the whole window, the
-* nmos half above about 0.35 V and the pmos half below it. An offset of 20 mV
-* here moves the locked phase by 2 to 4 ps, so every device is a stack of four
-* at four times the fins, the same current at a sixteenth of the mismatch
+* nmos half above about 0.35 V and the pmos half below it. While both pumps
+* idle, their UP and DN difference flows into the follower. At ss (4 % of
+* 2 x 27 uA) a follower of a quarter of this size sat 16 mV above vctrl,
+* which each drain's capacitance carried into vctrl every cycle, 4 to 5 ps
+* of static phase error. Each of its four branches now carries about 22 uA
+* at tt, and every device is a stack of four for a sixteenth of the mismatch
 * variance.
-Nfollow_nin1 follow_nin_s1 vctrl    vss           vss nmos_lvt l=40n nfin=4   $ four in series keep the current of one fin
-Nfollow_nin2 follow_nin_s2 vctrl    follow_nin_s1 vss nmos_lvt l=40n nfin=4   $ as Nfollow_nin1
-Nfollow_nin3 follow_nin_s3 vctrl    follow_nin_s2 vss nmos_lvt l=40n nfin=4   $ as Nfollow_nin1
-Nfollow_nin4 follow_n      vctrl    follow_nin_s3 vss nmos_lvt l=40n nfin=4   $ as Nfollow_nin1
-Nfollow_np1  follow_np_s1  follow_n vdd           vdd pmos_lvt l=40n nfin=32  $ strong diode keeps Nfollow_nin saturated
-Nfollow_np2  follow_np_s2  follow_n follow_np_s1  vdd pmos_lvt l=40n nfin=32  $ as Nfollow_np1
-Nfollow_np3  follow_np_s3  follow_n follow_np_s2  vdd pmos_lvt l=40n nfin=32  $ as Nfollow_np1
-Nfollow_np4  follow_n      follow_n follow_np_s3  vdd pmos_lvt l=40n nfin=32  $ as Nfollow_np1
-Nfollow_npm1 follow_npm_s1 follow_n vdd           vdd pmos_lvt l=40n nfin=32  $ matches Nfollow_np
-Nfollow_npm2 follow_npm_s2 follow_n follow_npm_s1 vdd pmos_lvt l=40n nfin=32  $ as Nfollow_npm1
-Nfollow_npm3 follow_npm_s3 follow_n follow_npm_s2 vdd pmos_lvt l=40n nfin=32  $ as Nfollow_npm1
-Nfollow_npm4 dummy         follow_n follow_npm_s3 vdd pmos_lvt l=40n nfin=32  $ as Nfollow_npm1
-Nfollow_nd1  follow_nd_s1  dummy    vss           vss nmos_lvt l=40n nfin=4   $ matches Nfollow_nin
-Nfollow_nd2  follow_nd_s2  dummy    follow_nd_s1  vss nmos_lvt l=40n nfin=4   $ as Nfollow_nd1
-Nfollow_nd3  follow_nd_s3  dummy    follow_nd_s2  vss nmos_lvt l=40n nfin=4   $ as Nfollow_nd1
-Nfollow_nd4  dummy         dummy    follow_nd_s3  vss nmos_lvt l=40n nfin=4   $ as Nfollow_nd1
-Nfollow_pin1 follow_pin_s1 vctrl    vdd           vdd pmos_lvt l=40n nfin=12  $ pmos is weaker, three times the fins balance the nmos half
-Nfollow_pin2 follow_pin_s2 vctrl    follow_pin_s1 vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pin1
-Nfollow_pin3 follow_pin_s3 vctrl    follow_pin_s2 vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pin1
-Nfollow_pin4 follow_p      vctrl    follow_pin_s3 vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pin1
-Nfollow_pn1  follow_pn_s1  follow_p vss           vss nmos_lvt l=40n nfin=24  $ strong diode keeps Nfollow_pin saturated
-Nfollow_pn2  follow_pn_s2  follow_p follow_pn_s1  vss nmos_lvt l=40n nfin=24  $ as Nfollow_pn1
-Nfollow_pn3  follow_pn_s3  follow_p follow_pn_s2  vss nmos_lvt l=40n nfin=24  $ as Nfollow_pn1
-Nfollow_pn4  follow_p      follow_p follow_pn_s3  vss nmos_lvt l=40n nfin=24  $ as Nfollow_pn1
-Nfollow_pnm1 follow_pnm_s1 follow_p vss           vss nmos_lvt l=40n nfin=24  $ matches Nfollow_pn
-Nfollow_pnm2 follow_pnm_s2 follow_p follow_pnm_s1 vss nmos_lvt l=40n nfin=24  $ as Nfollow_pnm1
-Nfollow_pnm3 follow_pnm_s3 follow_p follow_pnm_s2 vss nmos_lvt l=40n nfin=24  $ as Nfollow_pnm1
-Nfollow_pnm4 dummy         follow_p follow_pnm_s3 vss nmos_lvt l=40n nfin=24  $ as Nfollow_pnm1
-Nfollow_pd1  follow_pd_s1  dummy    vdd           vdd pmos_lvt l=40n nfin=12  $ matches Nfollow_pin
-Nfollow_pd2  follow_pd_s2  dummy    follow_pd_s1  vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pd1
-Nfollow_pd3  follow_pd_s3  dummy    follow_pd_s2  vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pd1
-Nfollow_pd4  dummy         dummy    follow_pd_s3  vdd pmos_lvt l=40n nfin=12  $ as Nfollow_pd1
+Nfollow_nin1 follow_nin_s1 vctrl    vss           vss nmos_lvt l=40n nfin=16  $ four in series, a quarter of the current of 16 fins
+Nfollow_nin2 follow_nin_s2 vctrl    follow_nin_s1 vss nmos_lvt l=40n nfin=16  $ as Nfollow_nin1
+Nfollow_nin3 follow_nin_s3 vctrl    follow_nin_s2 vss nmos_lvt l=40n nfin=16  $ as Nfollow_nin1
+Nfollow_nin4 follow_n      vctrl    follow_nin_s3 vss nmos_lvt l=40n nfin=16  $ as Nfollow_nin1
+Nfollow_np1  follow_np_s1  follow_n vdd           vdd pmos_lvt l=40n nfin=128 $ strong diode keeps Nfollow_nin saturated
+Nfollow_np2  follow_np_s2  follow_n follow_np_s1  vdd pmos_lvt l=40n nfin=128 $ as Nfollow_np1
+Nfollow_np3  follow_np_s3  follow_n follow_np_s2  vdd pmos_lvt l=40n nfin=128 $ as Nfollow_np1
+Nfollow_np4  follow_n      follow_n follow_np_s3  vdd pmos_lvt l=40n nfin=128 $ as Nfollow_np1
+Nfollow_npm1 follow_npm_s1 follow_n vdd           vdd pmos_lvt l=40n nfin=128 $ matches Nfollow_np
+Nfollow_npm2 follow_npm_s2 follow_n follow_npm_s1 vdd pmos_lvt l=40n nfin=128 $ as Nfollow_npm1
+Nfollow_npm3 follow_npm_s3 follow_n follow_npm_s2 vdd pmos_lvt l=40n nfin=128 $ as Nfollow_npm1
+Nfollow_npm4 dummy         follow_n follow_npm_s3 vdd pmos_lvt l=40n nfin=128 $ as Nfollow_npm1
+Nfollow_nd1  follow_nd_s1  dummy    vss           vss nmos_lvt l=40n nfin=16  $ matches Nfollow_nin
+Nfollow_nd2  follow_nd_s2  dummy    follow_nd_s1  vss nmos_lvt l=40n nfin=16  $ as Nfollow_nd1
+Nfollow_nd3  follow_nd_s3  dummy    follow_nd_s2  vss nmos_lvt l=40n nfin=16  $ as Nfollow_nd1
+Nfollow_nd4  dummy         dummy    follow_nd_s3  vss nmos_lvt l=40n nfin=16  $ as Nfollow_nd1
+Nfollow_pin1 follow_pin_s1 vctrl    vdd           vdd pmos_lvt l=40n nfin=48  $ pmos is weaker, three times the fins balance the nmos half
+Nfollow_pin2 follow_pin_s2 vctrl    follow_pin_s1 vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pin1
+Nfollow_pin3 follow_pin_s3 vctrl    follow_pin_s2 vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pin1
+Nfollow_pin4 follow_p      vctrl    follow_pin_s3 vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pin1
+Nfollow_pn1  follow_pn_s1  follow_p vss           vss nmos_lvt l=40n nfin=96  $ strong diode keeps Nfollow_pin saturated
+Nfollow_pn2  follow_pn_s2  follow_p follow_pn_s1  vss nmos_lvt l=40n nfin=96  $ as Nfollow_pn1
+Nfollow_pn3  follow_pn_s3  follow_p follow_pn_s2  vss nmos_lvt l=40n nfin=96  $ as Nfollow_pn1
+Nfollow_pn4  follow_p      follow_p follow_pn_s3  vss nmos_lvt l=40n nfin=96  $ as Nfollow_pn1
+Nfollow_pnm1 follow_pnm_s1 follow_p vss           vss nmos_lvt l=40n nfin=96  $ matches Nfollow_pn
+Nfollow_pnm2 follow_pnm_s2 follow_p follow_pnm_s1 vss nmos_lvt l=40n nfin=96  $ as Nfollow_pnm1
+Nfollow_pnm3 follow_pnm_s3 follow_p follow_pnm_s2 vss nmos_lvt l=40n nfin=96  $ as Nfollow_pnm1
+Nfollow_pnm4 dummy         follow_p follow_pnm_s3 vss nmos_lvt l=40n nfin=96  $ as Nfollow_pnm1
+Nfollow_pd1  follow_pd_s1  dummy    vdd           vdd pmos_lvt l=40n nfin=48  $ matches Nfollow_pin
+Nfollow_pd2  follow_pd_s2  dummy    follow_pd_s1  vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pd1
+Nfollow_pd3  follow_pd_s3  dummy    follow_pd_s2  vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pd1
+Nfollow_pd4  dummy         dummy    follow_pd_s3  vdd pmos_lvt l=40n nfin=48  $ as Nfollow_pd1
 
 * bias line bypass
 * Switching kicks the bias lines through the large source gates, and an

@@ -731,6 +731,18 @@ to 31 CPU seconds each). Bench model at ff and bench logic ended at 65 and
 66 minutes, and the loop bench at ff at 72, so the loop and step benches
 still set the wall time, and ``ci_time`` stands in ``signoff/pending``.
 
+The fresh-clone CI run of revision 8d70bf8, the first with the noise budget
+inside bench model, took 50.8 minutes of wall time and 338.6 CPU minutes on
+8 cores, with hand runs of the pump bench and of core decks sharing the
+machine for most of it. Its CPU minutes a corner, tt / ss / ff, were: osc
+13.7 / 13.0 / 15.0, spacing 5.4 / 5.1 / 5.5, model 18.8 / 16.4 / 17.8, loop
+43.3 / 37.8 / 45.3 and step 31.9 / 27.5 / 34.0, and bench logic took 8.1 at
+tt alone. The whole loop cost 24.8 to 31.6 CPU minutes for 110 to 111 ns in
+bench loop and 22.1 to 28.1 for 98 to 99 ns in bench step, about 15 CPU
+seconds a simulated nanosecond. The loop and step benches take 220 of the
+339 CPU minutes and still set the wall time, so ``ci_time`` stays in
+``signoff/pending``.
+
 The noise budget adds its runs to bench model (section 14). The following
 table gives their CPU minutes a corner from the hand runs of bench model at
 revision 8b7c927, three corners at once on 8 shared cores beside three loop
@@ -1820,3 +1832,167 @@ The single ring runs at 3.56, 3.75 and 3.43 GHz without the coupling's load
 common-source sensitivity is more than ten times the TRO's, so the single-ring
 figure is not at the same operating point as the TRO's. The paper's model
 takes ideal hard-limiting cells with resistive loads.
+
+15. Switching charge of the pumps
+=================================
+
+The steered pumps idle into a dummy node, which a follower holds at vctrl.
+While both pumps idle, the difference of their UP and DN currents flows
+into the follower, and the follower's output resistance turns it into an
+offset of the dummy node from vctrl. Each time a pump steers to vctrl, its
+drain node moves by that offset, and the drain's capacitance carries the
+charge into vctrl, with the same sign for the source and the sink. At ss the
+pumps' UP and DN differ by about 4 % at the N = 16 lock point, and the
+offset was 16 mV with no mismatch and 27 mV at seed 5, the bulk of the
+charge in DR-44.
+
+The following table gives the dummy node's offset and the pump bench's
+figures at ss for the follower at its earlier size and at 2, 4 and 8 times
+its fins and current (pump bench at the loop's bias of the fresh-clone CI
+run of revision 8d70bf8, 1 ps, the dummy offset averaged over the run; the
+DC column is an operating point with both pumps idle and no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - follower
+     - DC offset, no mismatch
+     - offset in the run, no mismatch / seed 5
+     - charge at zero offset, no mismatch / seed 5
+     - static phase error, no mismatch / seed 5
+   * - earlier size
+     - 17.1 mV
+     - 16.2 / 27.2 mV
+     - 0.384 / 0.645 fC
+     - 14.20 / 21.17 ps
+   * - 2 times
+     - 10.1 mV
+     - not run
+     - not run
+     - not run
+   * - 4 times
+     - 5.6 mV
+     - 5.4 / 10.8 mV
+     - 0.278 / 0.482 fC
+     - 10.27 / 15.79 ps
+   * - 8 times
+     - 3.0 mV
+     - 2.9 / 6.2 mV
+     - 0.255 / 0.436 fC
+     - 9.33 / 14.22 ps
+
+The follower now runs at 4 times its earlier current, about 22 uA in each
+of its four branches at tt (0.046 mW more at tt). Eight times gains only
+1.6 ps more at seed 5, because the rest of the charge comes from the
+switches' own injection and from UP and DN unequal over the reset pulse.
+The follower's own offset with the pumps steered to vctrl is under 0.2 mV
+at tt and ss at the lock vctrl, so the offset was the idle current, not the
+follower's matching. At tt and ff the offset sits within 4 mV at every
+seed.
+
+The worst of seeds 1 to 8 changes with the follower. The following table
+gives the pump bench's static phase error of each seed at each corner with
+the follower at 4 times (same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - tt
+     - ss
+     - ff
+   * - 1
+     - 0.77 ps
+     - 12.20 ps
+     - -1.11 ps
+   * - 2
+     - 3.71 ps
+     - 10.67 ps
+     - 1.06 ps
+   * - 3
+     - -1.37 ps
+     - 4.73 ps
+     - -4.20 ps
+   * - 4
+     - -0.18 ps
+     - 5.10 ps
+     - -3.59 ps
+   * - 5
+     - 3.87 ps
+     - 15.79 ps
+     - 2.10 ps
+   * - 6
+     - -1.08 ps
+     - 5.24 ps
+     - -4.26 ps
+   * - 7
+     - 2.69 ps
+     - 8.22 ps
+     - 1.00 ps
+   * - 8
+     - 0.01 ps
+     - 5.00 ps
+     - -5.89 ps
+
+Benches loop and step now draw seed 5 at tt and ss and seed 8 at ff.
+
+The following table gives bench loop and bench step with the follower at 4
+times and the model's pumps scaled by the seed's charge per ps (hand runs of
+``signoff sim`` at 1 ps, the three corners of each bench at once on 8 shared
+cores beside the crossings; seeds 5, 5 and 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - locked, slope of the last 15 offsets
+     - 1, 0.033 ps a cycle
+     - 1, 0.008 ps a cycle
+     - 1, 0.079 ps a cycle
+   * - static phase error
+     - 4.22 ps
+     - 14.59 ps
+     - 5.86 ps
+   * - zero-charge offset of the pump bench
+     - 3.87 ps
+     - 15.79 ps
+     - -5.89 ps
+   * - spur
+     - -50.5 dBc
+     - -49.2 dBc
+     - -63.9 dBc
+   * - power
+     - 9.18 mW
+     - 7.67 mW
+     - 11.76 mW
+   * - pump 1 gain against its table, source / sink
+     - 1.217 / 1.237
+     - 1.086 / 1.062
+     - 0.375 / 0.370
+   * - pump 2 gain against its table, source / sink
+     - 1.220 / 1.264
+     - 1.080 / 1.081
+     - 0.387 / 0.368
+   * - step agreement, % of the step
+     - 1.49 %
+     - 3.52 %
+     - 0.43 %
+   * - relative step agreement
+     - 4.42 %
+     - 9.53 %
+     - 0.84 %
+   * - overshoot, transistor loop / model
+     - 0.120 / 0.114
+     - 0.089 / 0.114
+     - 0.033 / 0.037
+
+Every row of both benches is met at every corner. Seed 8 at ff delivers
+0.37 of the table current per ps of offset, so its loop is about three
+times slower than the loop without draws and barely overshoots, and the
+slope of its last 15 offsets is the largest of the three corners. The
+pump reference's sensitivity to its draws (failure notes, section 13) is
+the next thing to mend in the pumps. Bench model still judges bandwidth and
+phase margin on the loop with no draws.

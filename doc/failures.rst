@@ -657,3 +657,62 @@ schematic.
      - Not changed. A smaller Rz needs more pump 2 current (DR-19), which
        moves the static phase error and the spur. The jitter rows hold at
        every corner without it.
+
+13. Loop at the corners
+=======================
+
+The following table lists the failures met while the loop was closed at the
+corners. Pump bench figures are at the loop's bias of the fresh-clone CI run
+of revision 8d70bf8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Static phase error 20.63 ps at ss (bench loop, seed 5, fresh-clone
+       CI run of 8d70bf8), over its 20 ps limit. Second attempt after the
+       drivers' skew (section 9).
+     - While both pumps idle, their UP and DN difference (about 4 % of
+       2 x 27 uA at ss) flows into the dummy follower, which then sits 16 mV
+       above vctrl with no mismatch and 27 mV at seed 5. Each drain carries
+       that offset into vctrl when its pump steers there, the source and
+       the sink with the same sign.
+     - The follower at 4 times its current: 5.4 and 10.8 mV, and the pump
+       bench at ss from 14.20 to 10.27 ps with no mismatch and from 21.17 to
+       15.79 ps at seed 5. Bench loop then gave 4.22, 14.59 and 5.86 ps at
+       tt, ss and ff, locked (hand runs, design notes, section 15).
+   * - The relative step agreement at ff stays at 29.65 % (bench step,
+       fresh-clone CI run of 8d70bf8): the transistor loop takes back 0.139
+       of the step at the first edge, the model 0.209.
+     - Neither path is weaker on transistors. Charges of +1 and -1 fC into
+       vbp alone move the output 8.2 and 10.0 ps on transistors at ff
+       against 7.9 ps in the model, and 10 fC into C1 alone moves the
+       frequency 421 against 413 kHz (hand runs of a core deck with its
+       bias and C1, and of the fitted model with the same pulses, at
+       revision 8d70bf8; these decks are not committed). The pumps of seed
+       3 deliver 0.66 to 0.71 of the table current per ps of offset at ff,
+       0.78 at tt (seed 2) and 1.05 to 1.10 at ss (seed 5), because the
+       seed's draws in the pump reference move both currents of a pump
+       together, and the tables carry no draws.
+     - Bench step scales the model's pumps by the seed's charge per ps from
+       the pump bench of the same seed (``mismatch.pump_gains``). Scaled by
+       hand in the same way, the model's relative agreement was 2.47 % at
+       ff, 6.70 % at tt and 7.35 % at ss against the responses of the CI
+       run of 8d70bf8. Bench step then gave 4.42, 9.53 and 0.84 % at tt,
+       ss and ff with the seeds of the new follower (hand runs, design
+       notes, section 15).
+   * - The pump current moves by up to a third between seeds (pump bench
+       slope 9.2 to 32.8 uA at ff over seeds 1 to 8; pump 1 sourcing 15.8
+       to 32.3 uA at tt against 26.5 uA with no draws, in hand runs of the
+       pump block alone with draws on its own devices).
+     - The beta multiplier's four-fin diode, Nbm_n1, in weak inversion:
+       alone it moves the current by 27 % at one draw (tt), against 8 % for
+       the mirror Nref and 6 % for the pmos pair. Four and eight times the
+       reference's fins left that draw at -29 and -23 %, and lowered the
+       nominal current by about a fifth.
+     - Not mended: the reference needs a stronger ratio against its offset,
+       not only more fins (``signoff/pending``, ``pump_reference_mismatch``).
+       Bench model's bandwidth and margin rows judge the loop with no draws.

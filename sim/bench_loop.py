@@ -22,7 +22,7 @@ HOLD = 15
 CORRECTION_CYCLES = 4
 # Worst of seeds 1 to 8 for the static phase error of the PFD and pumps at the
 # loop's bias (bench pump_offset.sp, make mismatch-seeds).
-SEEDS = {"tt": 2, "ss": 5, "ff": 3}
+SEEDS = {"tt": 5, "ss": 5, "ff": 8}
 T_REF = 5e-9
 T_FREE = 3e-9
 T_SLICE = 1.41421e-12

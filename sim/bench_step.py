@@ -1,7 +1,9 @@
 # =============================================================================
 # bench_step.py  Phase step on the transistor loop and on the model, bench step
 # =============================================================================
-from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, operating, transistor, waves
+import dataclasses
+
+from sim import bench_loop, bench_model, blocks, deck, loopmodel, measure, mismatch, operating, transistor, waves
 
 F_REF = loopmodel.F_REF
 RATIO = 16
@@ -57,7 +59,13 @@ def main():
     if list(transistor.drawn(corner.folder / "step").values()) != list(draws.values()):
         raise deck.RunError("the pump bench and the transistor run drew different offsets for the same seed")
     measured = transistor_response(run.offsets, locked_offset)
-    modelled, cpu_model = model_response(corner, fit)
+
+    # the model's pumps carry the seed's charge per ps from the pump bench, as the transistor loop does
+    pump_log = (corner.folder / f"pumpseed{seed}" / "deck.log").read_text()
+    gains = mismatch.pump_gains(pump_log, fit.pump1, fit.pump2, fit.vstart, point.vbp)
+    seeded = dataclasses.replace(fit, pump1=fit.pump1.scaled(gains["pump1_source_gain"], gains["pump1_sink_gain"]),
+                                 pump2=fit.pump2.scaled(gains["pump2_source_gain"], gains["pump2_sink_gain"]))
+    modelled, cpu_model = model_response(corner, seeded)
     error = measure.rms_difference_pct(modelled, measured, 1.0)
     relative = measure.rms_relative_pct(modelled, measured)
 
@@ -73,6 +81,8 @@ def main():
     deck.figure("release_kick_uv", kick * 1e6)
     # the ring over the 1.5 ns before the release, while hold still moves vctrl and vbp lags it
     deck.figure("hold_ring_error_mhz", (timing.freq_release - F_REF * RATIO) / 1e6)
+    for name, value in gains.items():
+        deck.figure(name, value)
     deck.figure("first_error_steps", measured[0])
     deck.figure("count_ok", int(all(count == RATIO for count in run.counts)))
     deck.figure("model_error_pct", error)

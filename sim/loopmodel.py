@@ -57,6 +57,10 @@ class PumpTable:
         if np.any(self.source <= 0) or np.any(self.sink <= 0):
             raise measure.MeasureError("pump table currents must be positive")
 
+    def scaled(self, source_gain, sink_gain):
+        """The same table with its source and sink currents multiplied by the gains given."""
+        return PumpTable(self.volts, self.source * source_gain, self.sink * sink_gain)
+
     def at(self, volts):
         """(source, sink) at an output voltage inside the table."""
         if not self.volts[0] <= volts <= self.volts[-1]:

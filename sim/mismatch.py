@@ -111,3 +111,35 @@ def pump_seeds(corner, band, vloop, vbp, ratio, selects, seeds=SEEDS, workers=4,
     draws = {seed: drawn(logs[folder][0], PUMP_PROBES) for seed, folder in folders.items()}
     charges = {seed: pump2_charge(logs[folder][0]) for seed, folder in folders.items()}
     return offsets, draws, worst_offset_seed(offsets, seeds), charges
+
+
+# =============================================================================
+# Pump charge per ps of phase error, against the tables
+# =============================================================================
+# The pump tables are DC currents with no draws. The pump bench gives the
+# charge that each pump of the seed delivers per ps of fb offset about its
+# zero offset, which the loop's gain follows (DR-45): the reference's draws
+# move both currents of a pump together, by up to a third at some seeds.
+
+def pump_gains(text, pump1, pump2, vctrl, vbp):
+    """{name: ratio} of the charge per second of offset that the seed's pumps delivered in the pump bench, fb
+    lagging and leading, over the table currents at the loop's bias; a failed or missing measure fails."""
+    found = deck.measures(text)
+    names = ["pump_charge_zero_fc", "pump_charge_lag_fc", "pump_charge_lead_fc", "pump2_charge_zero_fc",
+             "pump2_charge_lag_fc", "pump2_charge_lead_fc", "pump_step_ps"]
+    if "pump_offset_measure_failed" in found or (missing := [name for name in names if name not in found]):
+        raise deck.RunError("the pump offset bench gave no charges of both pumps")
+    step = found["pump_step_ps"] * 1e-12
+    if not step > 0:
+        raise deck.RunError(f"the pump offset bench's step is not positive ({step})")
+    gains = {}
+    for prefix, index, table, volts in (("pump", 1, pump1, vctrl), ("pump2", 2, pump2, vbp)):
+        source, sink = table.at(volts)
+        zero = found[f"{prefix}_charge_zero_fc"] * 1e-15
+        # fb leading makes the pumps source current, fb lagging makes them sink it
+        gains[f"pump{index}_source_gain"] = (found[f"{prefix}_charge_lead_fc"] * 1e-15 - zero) / (step * source)
+        gains[f"pump{index}_sink_gain"] = (zero - found[f"{prefix}_charge_lag_fc"] * 1e-15) / (step * sink)
+    for name, value in gains.items():
+        if not 0.2 < value < 5:
+            raise deck.RunError(f"{name} of {value:.3g} is outside any plausible draw")
+    return gains

@@ -1,0 +1,3 @@
+| row | corner | figure |
+|---|---|---|
+| tuning_range | ss |
