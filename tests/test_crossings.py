@@ -44,3 +44,14 @@ def test_command_names_every_setting():
     assert line[line.index("--corner") + 1] == "ff"
     assert "vdd=0.665" in line and "temp=125" in line
     assert line[line.index("--out") + 1].endswith("crossings/ff_hot_low")
+
+
+def test_stops(tmp_path):
+    found = crossings.stops(CASES / "stops.log")
+    assert found == [("osc", "Error: frequency or vbp still moving at the end of: band 0 preset"),
+                     ("model", "Error: ngspice in pumps_n16: Error")]
+    (tmp_path / "empty.log").write_text("\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.stops(tmp_path / "empty.log")
+    with pytest.raises(crossings.CrossingError):
+        crossings.stops(tmp_path / "missing.log")

@@ -30,14 +30,13 @@ pre-layout design on predictive models.
 
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
-wire loads and 10 fF phase loads) and name their bench and corner. They are
-from the fresh-clone run of `.ci/run` at revision ec43dbd, which gave the
-same figures as the hand runs of 0b486ed, and the lock time and logic rows
-from the fresh-clone run at revision 6ac01e4, which repeated every other
-figure; the jitter rows are from hand runs of bench model at revision
-8b7c927. CI repeats them on every landing. The osc and spacing benches
-run at a 2 ps maximum step, the model, loop and step benches at 1 ps. Rows
-that are not met or not built stand in `signoff/pending` with their reason.
+wire loads and 10 fF phase loads) and name their bench and corner. The loop
+and step rows are from hand runs of revision 2f1ef21, with the stronger dummy
+follower in the pumps; the other rows are from the fresh-clone run of
+`.ci/run` at revision 8d70bf8, whose benches that revision leaves unchanged.
+CI repeats them on every landing. The osc and spacing benches run at a 2 ps
+maximum step, the model, loop and step benches at 1 ps. Rows that are not met
+or not built stand in `signoff/pending` with their reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -48,22 +47,22 @@ that are not met or not built stand in `signoff/pending` with their reason.
 | order_decode | 8 states | 8 at every corner | osc bench, tt ss ff, schematic | met |
 | drift_margin | at least 0 % | 7.7 % (worst, ff) | osc bench, tt ss ff, schematic | met |
 | phase_spacing | at most 2.0 ps | 3.49 ps at tt, 4.81 ps at ss, 3.84 ps at ff | spacing bench, seeds 1 to 8, schematic | pending |
-| lock_tt | locked | 1 (slope 0.064 ps a cycle) | loop bench, tt, transistor run, schematic | met |
+| lock_tt | locked | 1 (slope 0.033 ps a cycle) | loop bench, tt, transistor run, schematic | met |
 | lock_all | locked at every corner | 1 at tt, ss and ff | loop bench, tt ss ff, transistor run, schematic | met |
-| lock_settled | at most 0.1 ps a cycle | 0.064 (tt), 0.004 (ss), 0.044 (ff) | loop bench, transistor run, schematic | met |
-| static_phase_error | at most 20 ps | 6.56 ps (tt), 21.07 ps (ss), 6.36 ps (ff), worst mismatch seed | loop bench, transistor run, schematic | pending (ss) |
-| ref_spur | at most -32 dBc | -51.4 dBc (tt), -48.2 dBc (ss), -59.9 dBc (ff) | loop bench, transistor run, schematic | met |
-| power | at most 20 mW at tt | 9.01 mW | loop bench, tt, transistor run, schematic | met |
-| model_agreement | at most 20 % | 4.56 % (tt), 0.36 % (ss), 12.88 % (ff) | step bench, schematic against the model | met |
-| model_agreement_relative | at most 20 % | 11.68 % (tt), 0.97 % (ss), 30.58 % (ff) | step bench, schematic against the model | pending (ff) |
-| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.27 MHz (ss) to 11.11 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic | met |
-| phase_margin | at least 55 deg | 70.5 deg (ff) | model bench, tt ss ff, model fitted to the schematic | met |
+| lock_settled | at most 0.1 ps a cycle | 0.033 (tt), 0.008 (ss), 0.079 (ff) | loop bench, transistor run, schematic | met |
+| static_phase_error | at most 20 ps | 4.22 ps (tt), 14.59 ps (ss), 5.86 ps (ff), worst mismatch seed | loop bench, transistor run, schematic | met |
+| ref_spur | at most -32 dBc | -50.5 dBc (tt), -49.2 dBc (ss), -63.9 dBc (ff) | loop bench, transistor run, schematic | met |
+| power | at most 20 mW at tt | 9.18 mW | loop bench, tt, transistor run, schematic | met |
+| model_agreement | at most 20 % | 1.49 % (tt), 3.52 % (ss), 0.43 % (ff) | step bench, schematic against the model with the seed's pump gains | met |
+| model_agreement_relative | at most 20 % | 4.42 % (tt), 9.53 % (ss), 0.84 % (ff) | step bench, as above | met |
+| bandwidth_low, bandwidth_high | 8 to 14 MHz | 9.18 MHz (ss) to 11.09 MHz (ff) over N = 14, 16, 18 | model bench, tt ss ff, model fitted to the schematic with no mismatch | met |
+| phase_margin | at least 55 deg | 70.4 deg (ff) | model bench, tt ss ff, model fitted to the schematic with no mismatch | met |
 | lock_time | at most 3 us | 1.787 us at N = 16, every corner | model bench, cold start with the RTL in d_cosim, model fitted to the schematic | met |
 | lock_time_all_ratios | at most 3 us | 1.787 us worst over N = 14, 16, 18, every corner (1.515 us at ss, N = 18) | model bench, as above | met |
 | logic_bench | 0 failures | 0 over 13 cases | logic bench, RTL inside the model fitted at tt | met |
 | logic_cases | at least 8 | 13 | logic bench | met |
 | logic_reset | 0 unknown outputs | 0 | logic bench, Icarus reset test | met |
-| jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic, hand runs of 8b7c927 | met |
+| jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic | met |
 | jitter_stretch | at most 3 ps rms | 2.93 ps at ss, as above | as above | met |
 | coupling_gain | no limit | 10.39 dB (tt), 5.96 dB (ss), 14.09 dB (ff), one ring of four cells against twelve | as above | printed |
 | flow rows | see `signoff/pll.limits.toml` | the logic has not been through the flow yet | | pending |
@@ -82,7 +81,7 @@ Other figures of the same runs follow.
 | gain from vbp alone near 4 GHz | -7.3 GHz/V (tt, band 3) | osc bench, schematic |
 | gains with the other bias node held, vbp and vbn | -8.57 and +17.19 GHz/V (tt) | kick runs of the model bench, schematic, hand run of 8b7c927 |
 | free-running TRO phase noise at 1 MHz | -87.9 (tt), -85.7 (ss), -89.1 (ff) dBc/Hz | as above |
-| jitter figure of merit | -221.7 dB at 2.73 ps and 9.01 mW (tt) | model bench and loop bench |
+| jitter figure of merit | -221.6 dB at 2.73 ps and 9.18 mW (tt) | model bench and loop bench |
 | its compression over a 20 uA kick | 55 to 71 % | osc bench, tt ss ff, schematic |
 | gain from vctrl at the preset | -7.2 to -10.0 GHz/V | osc bench, tt ss ff, schematic |
 | vctrl-to-vbp gain, vbp output resistance | 0.53, 4.02 kOhm | osc bench, tt, schematic |
@@ -90,7 +89,8 @@ Other figures of the same runs follow.
 | peak of the release enables | 0.760 V at ff (0.735 V supply) | osc bench, schematic |
 | CPU minutes a corner, tt / ss / ff | osc 13.8 / 12.9 / 15.2, spacing 5.6 / 5.3 / 5.2, model 10.0 / 9.2 / 10.3, loop 44.8 / 38.5 / 46.3, step 31.9 / 27.6 / 34.3 | `.ci/run` in a fresh clone of ec43dbd, 8 cores shared |
 | the same at 6ac01e4 | osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 / 17.4 (with three cold starts of 0.4 to 0.5 CPU minutes each), loop 73.5 / 66.0 / 76.1, step 53.7 / 47.9 / 56.9, logic 12.8 (tt alone) | `.ci/run` in a fresh clone of 6ac01e4, 8 cores shared |
-| whole sign-off run | 72.3 minutes of wall time on 8 cores (533.6 CPU minutes) at 6ac01e4, over the 45-minute limit (`ci_time` pending); 43.7 minutes (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; the benches of both ec43dbd and 6ac01e4 took 1.65 times the CPU at 6ac01e4, and the loop bench at ff ended last | `.ci/run` in fresh clones of 6ac01e4, ec43dbd, dde3c5e and 6087d53 |
+| the same at 8d70bf8 | osc 13.7 / 13.0 / 15.0, spacing 5.4 / 5.1 / 5.5, model 18.8 / 16.4 / 17.8 (with the noise budget), loop 43.3 / 37.8 / 45.3, step 31.9 / 27.5 / 34.0, logic 8.1 (tt alone) | `.ci/run` in a fresh clone of 8d70bf8, 8 cores shared with hand runs |
+| whole sign-off run | 50.8 minutes of wall time on 8 cores (338.6 CPU minutes) at 8d70bf8, over the 45-minute limit (`ci_time` pending); 72.3 minutes (533.6 CPU minutes) at 6ac01e4; 43.7 minutes (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; the loop and step benches set the wall time | `.ci/run` in fresh clones of those revisions |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
@@ -120,6 +120,7 @@ read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
+| `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges |
 | `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
 | `make rtl` | compiles the logic and its benches in Icarus, runs the RTL smoke bench and checks synthesis in Yosys (part of `make build`) |
 
