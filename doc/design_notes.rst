@@ -1017,8 +1017,9 @@ are the runs of revision af04a22, the second add the settled vmid and pump
 With all three terms the transistor loop locks at every corner. Read from
 those runs, the static phase error is 6.56 ps at tt, 21.07 ps at ss and
 6.36 ps at ff, the spur -51.4, -48.2 and -59.9 dBc, and the power 9.01,
-7.58 and 11.64 mW. At ss the row static_phase_error stays missed by the
-pumps' switching charge, described above. At tt the run
+7.58 and 11.64 mW. At ss the row static_phase_error was then missed by the
+pumps' switching charge, described above, until the stronger dummy follower
+of section 15. At tt the run
 still falls about 0.07 ps a cycle from start to end, a start about 8 uV
 (0.07 MHz) off, which is what the fit's own reading leaves: the gain run's
 start segment counts as settled within 0.05 % (2 MHz). The first offset
@@ -1059,7 +1060,8 @@ Most of the overshoot's difference in DR-32 was the start's error: the
 overshoots now agree at every corner. At ff the transistor loop's response
 still lags the model's over the first 12 edges (-0.221 of the step at edge 8
 against -0.040), so the model's bandwidth reads high there and the relative
-agreement misses its limit; that term is not found yet. Its transistor run now ends 0.5 ns after the
+agreement misses its limit; that term is the seed's pump current (section
+15). Its transistor run now ends 0.5 ns after the
 twentieth compared edge, 19 cycles after the first, instead of 21 cycles:
 23.8 against 31.6 CPU minutes at tt.
 

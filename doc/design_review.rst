@@ -331,8 +331,8 @@ status.
        pump input (hand runs, schematic, before the resistor-set
        reference). On the beta-multiplier reference the worst of 8 seeds is
        5.39 ps at tt, 21.08 ps at ss and 5.61 ps at ff, and 14.1 ps at ss
-       without mismatch (hand runs): the ss case is not mended, and row
-       static_phase_error stays pending. Bench loop and bench step run the
+       without mismatch (hand runs). The ss case is mended by the stronger
+       dummy follower (DR-44). Bench loop and bench step run the
        worst seed of each corner on the PFD and pumps.
    * - DR-27
      - The oscillator rows came after the loop that depends on them, so a

@@ -439,8 +439,8 @@ runs on the schematic of the benches named.
      - The pumps deliver 0.38 fC a cycle at zero offset at ss (14.1 ps
        without mismatch), 0.08 fC of it from UP and DN unequal at the lock
        point, the rest from the switching.
-     - Not mended: halving the drivers' skew made it worse (17.2 ps). Row
-       static_phase_error stays pending.
+     - Not mended here: halving the drivers' skew made it worse (17.2 ps).
+       The stronger dummy follower of section 13 mends it.
    * - With the mended start the transistor runs still settle: 0.085 ps a
        cycle at tt, 0.130 at ss, 0.157 at ff (sign-off run of c43d7b8).
      - The settling run's settled offset lies about 4 ps off the transistor
@@ -494,8 +494,8 @@ runs on the schematic of the benches named.
      - The start's error had hidden it: at ff the transistor loop's response
        lags the model's over the first 12 edges (-0.221 of the step at edge
        8 against -0.040), though both overshoot alike (0.143 and 0.149).
-     - Not mended: the model's missing term at ff is not found yet (row
-       model_agreement_relative pending at ff, DR-32).
+     - Not mended here: the missing term, the seed's pump current, is
+       found and fitted in section 13.
    * - The osc bench at ff passed its 60-minute limit in the sign-off run.
      - At nice 10 it gives way to the three loop benches for most of the run.
      - Its limit is 110 minutes, model and spacing 80. At 2 ps the osc bench
