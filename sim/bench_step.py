@@ -27,6 +27,13 @@ def transistor_response(offsets, locked_offset, step=STEP, edges=EDGES):
     return (offsets[:edges] - locked_offset) / step
 
 
+def linear_loop(fit):
+    """(closed-loop bandwidth in Hz, phase margin in degrees) of the linear loop of a fit."""
+    freqs = loopmodel.frequency_grid()
+    open_gain = loopmodel.open_loop(freqs, fit)
+    return loopmodel.bandwidth(freqs, loopmodel.closed_loop(open_gain)), loopmodel.phase_margin(freqs, open_gain)[0]
+
+
 def model_response(corner, fit, step=STEP, edges=EDGES):
     """Phase error of the model over the step, in steps, at the first edges from the step on, with its CPU seconds."""
     folders = [bench_model.prepare_model(corner, fit, tag, step=size, t_step=T_STEP, after=AFTER_STEP)
@@ -83,6 +90,11 @@ def main():
     deck.figure("hold_ring_error_mhz", (timing.freq_release - F_REF * RATIO) / 1e6)
     for name, value in gains.items():
         deck.figure(name, value)
+    # the linear loop without draws, as bench model judges it, and with the seed's pumps, as compared here
+    for prefix, one in (("", fit), ("seed_", seeded)):
+        bandwidth, margin = linear_loop(one)
+        deck.figure(f"{prefix}linear_bandwidth_mhz", bandwidth / 1e6)
+        deck.figure(f"{prefix}linear_margin_deg", margin)
     deck.figure("first_error_steps", measured[0])
     deck.figure("count_ok", int(all(count == RATIO for count in run.counts)))
     deck.figure("model_error_pct", error)

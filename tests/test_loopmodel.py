@@ -157,3 +157,15 @@ def test_bandwidth_needs_the_grid_to_hold_the_fall():
     _, closed = loopmodel.response_from_step(second_order_step(10e6, 0.7, 400), freqs=freqs)
     with pytest.raises(MeasureError):
         loopmodel.bandwidth(freqs, closed)
+
+
+def test_scaled_pumps_move_the_linear_loop():
+    from sim import bench_step
+    base = fit(c1=1.0)
+    halved = loopmodel.Fit(**{**base.__dict__, "pump1": base.pump1.scaled(0.5, 0.5),
+                              "pump2": base.pump2.scaled(0.5, 0.5)})
+    # the proportional path alone: half the pump current halves the bandwidth and raises the margin
+    high, margin_high = bench_step.linear_loop(base)
+    low, margin_low = bench_step.linear_loop(halved)
+    assert high / low == pytest.approx(2.0, rel=0.05)
+    assert margin_low > margin_high
