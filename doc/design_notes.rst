@@ -743,6 +743,15 @@ seconds a simulated nanosecond. The loop and step benches take 220 of the
 339 CPU minutes and still set the wall time, so ``ci_time`` stays in
 ``signoff/pending``.
 
+The fresh-clone CI run of revision 58ca763, with the stronger dummy
+follower and the crossings target, took 43.9 minutes of wall time and 337.1
+CPU minutes on 8 cores with nothing else running, within the 45-minute
+limit. Its CPU minutes a corner, tt / ss / ff, were: osc 14.5 / 13.5 / 15.6,
+spacing 5.1 / 4.9 / 5.0, model 19.5 / 18.1 / 18.7, loop 41.2 / 36.6 / 44.0
+and step 32.2 / 26.5 / 33.3, and bench logic took 8.4 at tt alone. The loop
+and step benches still take 214 of the 337 CPU minutes, so the margin is
+about a minute, as in the run of ec43dbd.
+
 The noise budget adds its runs to bench model (section 14). The following
 table gives their CPU minutes a corner from the hand runs of bench model at
 revision 8b7c927, three corners at once on 8 shared cores beside three loop
@@ -1941,7 +1950,10 @@ Benches loop and step now draw seed 5 at tt and ss and seed 8 at ff.
 The following table gives bench loop and bench step with the follower at 4
 times and the model's pumps scaled by the seed's charge per ps (hand runs of
 ``signoff sim`` at 1 ps, the three corners of each bench at once on 8 shared
-cores beside the crossings; seeds 5, 5 and 8).
+cores beside the crossings; seeds 5, 5 and 8). The fresh-clone CI run of
+revision 58ca763 gave the same figures, and bench step there gives the
+linear loop of seed 8 at ff 4.90 MHz and 56.1 degrees, against 10.96 MHz
+and 68.9 degrees without draws.
 
 .. list-table::
    :header-rows: 1

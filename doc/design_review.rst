@@ -415,7 +415,10 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        which adds bench logic and the cold starts of bench model, took 72.3
        minutes and 533.6 CPU minutes: the benches of both runs took 1.65
        times the CPU, the new work about 16 CPU minutes, and the loop bench
-       at ff set the end, so ``ci_time`` is listed again.
+       at ff set the end, so ``ci_time`` is listed again. The fresh-clone
+       CI run of 58ca763, with the noise budget and the stronger pump
+       follower, took 43.9 minutes and 337.1 CPU minutes on a quiet
+       machine, and ``ci_time`` is off the list again.
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded

@@ -30,13 +30,13 @@ pre-layout design on predictive models.
 
 The following table gives each row of the specification as it stands. Figures
 come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
-wire loads and 10 fF phase loads) and name their bench and corner. The loop
-and step rows are from hand runs of revision 2f1ef21, with the stronger dummy
-follower in the pumps; the other rows are from the fresh-clone run of
-`.ci/run` at revision 8d70bf8, whose benches that revision leaves unchanged.
-CI repeats them on every landing. The osc and spacing benches run at a 2 ps
-maximum step, the model, loop and step benches at 1 ps. Rows that are not met
-or not built stand in `signoff/pending` with their reason.
+wire loads and 10 fF phase loads) and name their bench and corner. They are
+from the fresh-clone run of `.ci/run` at revision 58ca763, with the stronger
+dummy follower in the pumps, which gave the same loop and step figures as the
+hand runs of 2f1ef21. CI repeats them on every landing. The osc and spacing
+benches run at a 2 ps maximum step, the model, loop and step benches at 1 ps.
+Rows that are not met or not built stand in `signoff/pending` with their
+reason.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -90,7 +90,8 @@ Other figures of the same runs follow.
 | CPU minutes a corner, tt / ss / ff | osc 13.8 / 12.9 / 15.2, spacing 5.6 / 5.3 / 5.2, model 10.0 / 9.2 / 10.3, loop 44.8 / 38.5 / 46.3, step 31.9 / 27.6 / 34.3 | `.ci/run` in a fresh clone of ec43dbd, 8 cores shared |
 | the same at 6ac01e4 | osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 / 17.4 (with three cold starts of 0.4 to 0.5 CPU minutes each), loop 73.5 / 66.0 / 76.1, step 53.7 / 47.9 / 56.9, logic 12.8 (tt alone) | `.ci/run` in a fresh clone of 6ac01e4, 8 cores shared |
 | the same at 8d70bf8 | osc 13.7 / 13.0 / 15.0, spacing 5.4 / 5.1 / 5.5, model 18.8 / 16.4 / 17.8 (with the noise budget), loop 43.3 / 37.8 / 45.3, step 31.9 / 27.5 / 34.0, logic 8.1 (tt alone) | `.ci/run` in a fresh clone of 8d70bf8, 8 cores shared with hand runs |
-| whole sign-off run | 50.8 minutes of wall time on 8 cores (338.6 CPU minutes) at 8d70bf8, over the 45-minute limit (`ci_time` pending); 72.3 minutes (533.6 CPU minutes) at 6ac01e4; 43.7 minutes (310.9 CPU minutes) at ec43dbd, after 53.7 (381) at dde3c5e and 59.2 (417) at 6087d53; the loop and step benches set the wall time | `.ci/run` in fresh clones of those revisions |
+| the same at 58ca763 | osc 14.5 / 13.5 / 15.6, spacing 5.1 / 4.9 / 5.0, model 19.5 / 18.1 / 18.7, loop 41.2 / 36.6 / 44.0, step 32.2 / 26.5 / 33.3, logic 8.4 (tt alone) | `.ci/run` in a fresh clone of 58ca763, 8 cores |
+| whole sign-off run | 43.9 minutes of wall time on 8 cores (337.1 CPU minutes) at 58ca763, within the 45-minute limit; 50.8 minutes (338.6 CPU minutes) at 8d70bf8 with hand runs sharing the machine; 72.3 minutes (533.6) at 6ac01e4; 43.7 minutes (310.9) at ec43dbd | `.ci/run` in fresh clones of those revisions |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
