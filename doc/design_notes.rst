@@ -750,7 +750,10 @@ limit. Its CPU minutes a corner, tt / ss / ff, were: osc 14.5 / 13.5 / 15.6,
 spacing 5.1 / 4.9 / 5.0, model 19.5 / 18.1 / 18.7, loop 41.2 / 36.6 / 44.0
 and step 32.2 / 26.5 / 33.3, and bench logic took 8.4 at tt alone. The loop
 and step benches still take 214 of the 337 CPU minutes, so the margin is
-about a minute, as in the run of ec43dbd.
+about a minute, as in the run of ec43dbd. The next fresh-clone run, of
+revision a6773bd with the same benches and only documents changed, took
+47.0 minutes and 347.5 CPU minutes, so ``ci_time`` stays in
+``signoff/pending``.
 
 The noise budget adds its runs to bench model (section 14). The following
 table gives their CPU minutes a corner from the hand runs of bench model at

@@ -418,7 +418,8 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        at ff set the end, so ``ci_time`` is listed again. The fresh-clone
        CI run of 58ca763, with the noise budget and the stronger pump
        follower, took 43.9 minutes and 337.1 CPU minutes on a quiet
-       machine, and ``ci_time`` is off the list again.
+       machine, and the run of a6773bd, with the same benches, 47.0
+       minutes and 347.5 CPU minutes, so ``ci_time`` stays listed.
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded

@@ -91,7 +91,7 @@ Other figures of the same runs follow.
 | the same at 6ac01e4 | osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 / 17.4 (with three cold starts of 0.4 to 0.5 CPU minutes each), loop 73.5 / 66.0 / 76.1, step 53.7 / 47.9 / 56.9, logic 12.8 (tt alone) | `.ci/run` in a fresh clone of 6ac01e4, 8 cores shared |
 | the same at 8d70bf8 | osc 13.7 / 13.0 / 15.0, spacing 5.4 / 5.1 / 5.5, model 18.8 / 16.4 / 17.8 (with the noise budget), loop 43.3 / 37.8 / 45.3, step 31.9 / 27.5 / 34.0, logic 8.1 (tt alone) | `.ci/run` in a fresh clone of 8d70bf8, 8 cores shared with hand runs |
 | the same at 58ca763 | osc 14.5 / 13.5 / 15.6, spacing 5.1 / 4.9 / 5.0, model 19.5 / 18.1 / 18.7, loop 41.2 / 36.6 / 44.0, step 32.2 / 26.5 / 33.3, logic 8.4 (tt alone) | `.ci/run` in a fresh clone of 58ca763, 8 cores |
-| whole sign-off run | 43.9 minutes of wall time on 8 cores (337.1 CPU minutes) at 58ca763, within the 45-minute limit; 50.8 minutes (338.6 CPU minutes) at 8d70bf8 with hand runs sharing the machine; 72.3 minutes (533.6) at 6ac01e4; 43.7 minutes (310.9) at ec43dbd | `.ci/run` in fresh clones of those revisions |
+| whole sign-off run | 47.0 minutes of wall time on 8 cores (347.5 CPU minutes) at a6773bd and 43.9 minutes (337.1 CPU minutes) at 58ca763, both on a quiet machine, so the 45-minute limit holds only on a good run (`ci_time` pending); 50.8 minutes (338.6 CPU minutes) at 8d70bf8 with hand runs sharing the machine; 72.3 minutes (533.6) at 6ac01e4; 43.7 minutes (310.9) at ec43dbd | `.ci/run` in fresh clones of those revisions |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
