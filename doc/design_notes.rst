@@ -1862,8 +1862,9 @@ charge in DR-44.
 
 The following table gives the dummy node's offset and the pump bench's
 figures at ss for the follower at its earlier size and at 2, 4 and 8 times
-its fins and current (pump bench at the loop's bias of the fresh-clone CI
-run of revision 8d70bf8, 1 ps, the dummy offset averaged over the run; the
+its fins and current (hand runs of the pump bench deck on the schematic with
+each follower size, at the loop's bias of the fresh-clone CI run of revision
+8d70bf8, 1 ps, the dummy offset averaged over the run; the
 DC column is an operating point with both pumps idle and no mismatch).
 
 .. list-table::

@@ -592,8 +592,8 @@ gives each with its status.
        carried into vctrl. The follower now runs at 4 times its current.
      - row static_phase_error at every corner: pump bench at ss, seed 5,
        from 21.17 to 15.79 ps, and 14.20 to 10.27 ps with no mismatch
-       (design notes, section 15); the loop bench figures are in the
-       design notes, section 15.
+       (hand runs, design notes, section 15); bench loop gives 4.22, 14.59
+       and 5.86 ps at tt, ss and ff (fresh-clone CI run of 58ca763).
    * - DR-45
      - The model's proportional path is stronger than the transistors' at
        ff and tt.
@@ -605,6 +605,7 @@ gives each with its status.
        table at ff, seed 3), and the tables carry no draws. Bench step now
        scales the model's pumps by the seed's charge per ps from the pump
        bench.
-     - row model_agreement_relative at every corner (bench step). Bench
+     - row model_agreement_relative at every corner (bench step: 4.42,
+       9.53 and 0.84 % at tt, ss and ff, fresh-clone CI run of 58ca763). Bench
        model's bandwidth and margin rows still judge the loop without
        draws (``signoff/pending``, ``pump_reference_mismatch``).

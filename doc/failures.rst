@@ -662,8 +662,8 @@ schematic.
 =======================
 
 The following table lists the failures met while the loop was closed at the
-corners. Pump bench figures are at the loop's bias of the fresh-clone CI run
-of revision 8d70bf8.
+corners. Pump bench figures are hand runs of the pump bench deck on the
+schematic, at the loop's bias of the fresh-clone CI run of revision 8d70bf8.
 
 .. list-table::
    :header-rows: 1
@@ -716,3 +716,22 @@ of revision 8d70bf8.
      - Not mended: the reference needs a stronger ratio against its offset,
        not only more fins (``signoff/pending``, ``pump_reference_mismatch``).
        Bench model's bandwidth and margin rows judge the loop with no draws.
+   * - At the crossings, benches stopped without judging their rows: osc
+       at ss and -40 C and at ff with passives high, spacing at ss and
+       -40 C and at ff, 0.665 V and 125 C, model at ss and -40 C (make
+       crossings, revision 2f1ef21).
+     - Osc and spacing stop on their own settling guards, because the
+       oscillator and its bias settle more slowly there than the runs'
+       windows allow, and at ss and -40 C the ring gave only 2 edges in its
+       first 2.6 ns at band 0. The model bench's pump-table run finds no
+       operating point at ss and -40 C, with the earlier follower too; a
+       first try had stopped at its 30-minute limit on loaded cores.
+     - Not mended: each stands in ``signoff/pending`` under a key that
+       names its case. Longer windows cost CPU at every corner of CI.
+   * - The first fresh-clone CI run of the crossings work failed two tests:
+       the test case headers were missing from the clone.
+     - The ignore rule for the ``spec`` folders that signoff writes also
+       matched the test cases' ``spec`` folders, so they were never
+       committed.
+     - The test case files were added past the rule (revision 58ca763);
+       the next fresh-clone run passed.
