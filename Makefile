@@ -8,7 +8,7 @@ CORNER   ?= tt
 STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl crossings
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl crossings doubled
 
 all: build
 
@@ -86,6 +86,14 @@ ratios: build
 crossings: build
 	$(PYTHON) -m sim.crossings run
 	$(PYTHON) -m sim.crossings summary
+
+# every spec row with every wire load doubled, into its own folder (no faults,
+# build/signoff/pll left alone); summary in doc/wire_loads.rst and the datasheet
+NORMAL ?= build/signoff/pll
+doubled: build
+	mkdir -p build/doubled
+	$(SIGNOFF) run $(CONFIG) --only spec --out build/doubled -D wire_scale=2 2>&1 | tee build/doubled.log
+	$(PYTHON) -m sim.wireloads summary --normal $(NORMAL) --doubled build/doubled
 
 # a bench at 1 ps beside its own step, for the step table of the design notes
 step-check: build

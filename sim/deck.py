@@ -47,9 +47,34 @@ def corner_from_env():
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise RunError(f"run this bench through signoff (missing {', '.join(missing)})")
     env = os.environ
+    wire = wire_scale(env.get("PHORX_WIRE_SCALE", "1"))
+    print(f"# wire loads {WIRE_FF * wire:.3g} fF a local net (wire scale {wire:g}), phase loads 10 fF")
     return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
                   float(env["SIGNOFF_RES_SCALE"]), float(env["SIGNOFF_CAP_SCALE"]), Path(env["SIGNOFF_HEADER"]),
-                  Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]), float(env.get("PHORX_WIRE_SCALE", "1")))
+                  Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]), wire)
+
+
+# =============================================================================
+# Wire loads
+# =============================================================================
+# Every local net of the blocks carries a capacitor {cw} to ground, 0.15 fF
+# at wire scale 1. The sign-off configuration passes its [vars] entry
+# wire_scale to every bench as PHORX_WIRE_SCALE, so that
+# "signoff run ... -D wire_scale=2" runs every bench with every wire load
+# doubled (0.30 fF) and no netlist edited. The 10 fF phase loads of the
+# benches are the next stage's gates, not wires, and stay.
+WIRE_FF = 0.15
+
+
+def wire_scale(text):
+    """The wire scale from its text; anything but a number from 0.5 to 4 fails."""
+    try:
+        scale = float(text)
+    except ValueError:
+        raise RunError(f"PHORX_WIRE_SCALE is not a number: {text!r}") from None
+    if not 0.5 <= scale <= 4:
+        raise RunError(f"PHORX_WIRE_SCALE must lie from 0.5 to 4, not {text}")
+    return scale
 
 
 # =============================================================================
@@ -131,7 +156,7 @@ def prepare(corner, deck, tag, params=None, core="xcore", step=None, settled_vmi
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(corner.header.read_text() + f".param cw={0.15 * corner.wire:.6g}f\n")
+    (folder / "header.spice").write_text(corner.header.read_text() + f".param cw={WIRE_FF * corner.wire:.6g}f\n")
     cells = corner.netlist.read_text()
     parents = [ROOT / "circuits" / f"{name}.sp" for name in PARENTS]
     # behavioural stand-ins replace a block by name, for the swap sequence of the first loop
@@ -184,14 +209,16 @@ def read_vmid_ramp(text, vdd):
 
 
 def vmid_ramp_shift(corner):
-    """The drop of vmid below vdd/2 that the supply ramp leaves at the corner, run once a process."""
+    """The drop of vmid below vdd/2 that the supply ramp leaves at the corner and wire loads, run once a process."""
+    # the drop follows the run's own wire loads, so the key holds them too
+    key = (corner.name, corner.wire)
     with _vmid_lock:
-        if corner.name not in _vmid_shift:
+        if key not in _vmid_shift:
             folder = prepare(corner, ROOT / "benches" / "vmid_ramp.sp", "vmid_ramp",
                              {"tread": f"{RAMP_READ:.6e}"}, core="", step=HAND_STEP, settled_vmid=False)
             text, _ = ngspice(folder, minutes=5)
-            _vmid_shift[corner.name] = read_vmid_ramp(text, corner.vdd)
-        return _vmid_shift[corner.name]
+            _vmid_shift[key] = read_vmid_ramp(text, corner.vdd)
+        return _vmid_shift[key]
 
 
 # Scheduling weight of a bench's runs (Unix nice). In a sign-off run the

@@ -74,3 +74,38 @@ def test_settled_vmid_in_initial_conditions(tmp_path, monkeypatch):
     assert (folder / "initial.spice").read_text() == ".ic v(xcore.xbias.vmid)={vdd/2+1.970000e-04}\n"
     folder = deck.prepare(corner, deck.ROOT / "benches" / "vmid_ramp.sp", "ramp", core="", settled_vmid=False)
     assert (folder / "initial.spice").read_text() == ""
+
+
+def test_wire_scale_known_answer_and_failures():
+    assert deck.wire_scale("2") == 2.0
+    assert deck.wire_scale("1") == 1.0
+    for text in ("", "two", "0", "-2", "8", "nan"):
+        with pytest.raises(deck.RunError):
+            deck.wire_scale(text)
+
+
+def test_header_carries_the_run_wire_load(tmp_path, monkeypatch):
+    monkeypatch.setattr(deck, "vmid_ramp_shift", lambda found: 1.97e-4)
+    for wire, text in ((1.0, ".param cw=0.15f\n"), (2.0, ".param cw=0.3f\n")):
+        corner = types.SimpleNamespace(name="tt", vdd=0.7, folder=tmp_path / str(wire), header=tmp_path / "header.spice",
+                                       netlist=tmp_path / "cells.spice", wire=wire)
+        corner.header.write_text("* header\n")
+        corner.netlist.write_text("* cells\n")
+        folder = deck.prepare(corner, deck.ROOT / "benches" / "gain.sp", "gain", core="xcore")
+        assert (folder / "header.spice").read_text() == "* header\n" + text
+
+
+def test_vmid_ramp_is_run_again_at_other_wire_loads(tmp_path, monkeypatch):
+    # the start of vmid is made at the loads of the run it starts, never carried over
+    made = []
+    monkeypatch.setattr(deck, "_vmid_shift", {})
+    monkeypatch.setattr(deck, "prepare", lambda corner, *args, **kwargs: made.append(corner.wire) or tmp_path)
+    monkeypatch.setattr(deck, "ngspice", lambda folder, minutes: ("", 0.0))
+    shifts = {1.0: 0.197e-3, 2.0: 0.251e-3}
+    monkeypatch.setattr(deck, "read_vmid_ramp", lambda text, vdd: shifts[made[-1]])
+    low = types.SimpleNamespace(name="tt", vdd=0.7, wire=1.0)
+    high = types.SimpleNamespace(name="tt", vdd=0.7, wire=2.0)
+    assert deck.vmid_ramp_shift(low) == pytest.approx(0.197e-3)
+    assert deck.vmid_ramp_shift(high) == pytest.approx(0.251e-3)
+    assert deck.vmid_ramp_shift(low) == pytest.approx(0.197e-3)
+    assert made == [1.0, 2.0]
