@@ -83,9 +83,10 @@ ratios: build
 	done
 
 # block benches where the operating ranges cross, outside CI, summary in doc/crossings.rst
+WIRE_SCALE ?= 1
 crossings: build
-	$(PYTHON) -m sim.crossings run
-	$(PYTHON) -m sim.crossings summary
+	$(PYTHON) -m sim.crossings run --wire-scale $(WIRE_SCALE)
+	$(PYTHON) -m sim.crossings summary --wire-scale $(WIRE_SCALE)
 
 # every spec row with every wire load doubled, into its own folder (no faults,
 # build/signoff/pll left alone); summary in doc/wire_loads.rst and the datasheet

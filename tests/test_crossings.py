@@ -55,3 +55,10 @@ def test_stops(tmp_path):
         crossings.stops(tmp_path / "empty.log")
     with pytest.raises(crossings.CrossingError):
         crossings.stops(tmp_path / "missing.log")
+
+
+def test_command_with_doubled_wire_loads():
+    line = crossings.command("ss_cold", wire=2.0)
+    assert line[line.index("-D") + 1] == "wire_scale=2"
+    assert line[line.index("--out") + 1].endswith("crossings_doubled/ss_cold")
+    assert "-D" not in crossings.command("ss_cold")
