@@ -70,41 +70,44 @@ Nk2b   en2   k2    w2    vdd pmos_lvt l=20n nfin=4  $ as Nk1b
 * Ring 1 (d1) and ring 2 (d2) are sampled at 0 and 90 degrees of ring 0.
 * order1 order0 read 01, 00, 10, 11 for ring 1 at +60, +120, +240, +300 degrees,
 * and order3 order2 the same for ring 2, so the named order reads 0001.
-N1ma   a1    d1    vdd   vdd pmos_lvt l=20n nfin=1  $ minimum C2MOS flip-flop
-N1mb   m1    c0    a1    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N1mc   m1    c180  b1    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N1md   b1    d1    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
-N1sa   e1    m1    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N1sb   order1 c180 e1    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N1sc   order1 c0   f1    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N1sd   f1    m1    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
+* The master's pull-up stack has two fins. With one, a ring at +120 degrees,
+* whose data falls only 36 ps before c0 rises at ss with doubled wire loads,
+* left m3 at half the supply and the named order read as no code.
+N1ma   a1    d1    vdd   vdd pmos_lvt l=20n nfin=2  $ master rises inside the 36 ps setup at ss
+N1mb   m1    c0    a1    vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N1mc   m1    c180  b1    vss nmos_lvt l=20n nfin=1  $ minimum C2MOS flip-flop, the fall is fast
+N1md   b1    d1    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
+N1sa   e1    m1    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N1sb   order1 c180 e1    vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N1sc   order1 c0   f1    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N1sd   f1    m1    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
 
-N0ma   a0    d1    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0mb   m0    c90s  a0    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0mc   m0    c270  b0    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N0md   b0    d1    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
-N0sa   e0    m0    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0sb   order0 c270 e0    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N0sc   order0 c90s f0    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N0sd   f0    m0    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
+N0ma   a0    d1    vdd   vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N0mb   m0    c90s  a0    vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N0mc   m0    c270  b0    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N0md   b0    d1    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
+N0sa   e0    m0    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N0sb   order0 c270 e0    vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N0sc   order0 c90s f0    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N0sd   f0    m0    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
 
-N3ma   a3    d2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N3mb   m3    c0    a3    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N3mc   m3    c180  b3    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N3md   b3    d2    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
-N3sa   e3    m3    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N3sb   order3 c180 e3    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N3sc   order3 c0   f3    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N3sd   f3    m3    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
+N3ma   a3    d2    vdd   vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N3mb   m3    c0    a3    vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N3mc   m3    c180  b3    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N3md   b3    d2    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
+N3sa   e3    m3    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N3sb   order3 c180 e3    vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N3sc   order3 c0   f3    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N3sd   f3    m3    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
 
-N2ma   a2    d2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2mb   m2    c90s  a2    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2mc   m2    c270  b2    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N2md   b2    d2    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
-N2sa   e2    m2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2sb   order2 c270 e2    vdd pmos_lvt l=20n nfin=1  $ as N1ma
-N2sc   order2 c90s f2    vss nmos_lvt l=20n nfin=1  $ as N1ma
-N2sd   f2    m2    vss   vss nmos_lvt l=20n nfin=1  $ as N1ma
+N2ma   a2    d2    vdd   vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N2mb   m2    c90s  a2    vdd pmos_lvt l=20n nfin=2  $ as N1ma
+N2mc   m2    c270  b2    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N2md   b2    d2    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
+N2sa   e2    m2    vdd   vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N2sb   order2 c270 e2    vdd pmos_lvt l=20n nfin=1  $ as N1mc
+N2sc   order2 c90s f2    vss nmos_lvt l=20n nfin=1  $ as N1mc
+N2sd   f2    m2    vss   vss nmos_lvt l=20n nfin=1  $ as N1mc
 
 * wire loads
 Cw1     gob    vss {cw}

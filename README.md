@@ -36,7 +36,9 @@ dummy follower in the pumps, which gave the same loop and step figures as the
 hand runs of 2f1ef21. CI repeats them on every landing. The osc and spacing
 benches run at a 2 ps maximum step, the model, loop and step benches at 1 ps.
 Rows that are not met or not built stand in `signoff/pending` with their
-reason.
+reason. The datasheet (`doc/datasheet.rst`) gives ports, modes and
+registers, and every row's figure and margin at tt, ss and ff both at these
+loads and with every wire load doubled.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
@@ -121,7 +123,8 @@ read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
-| `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges |
+| `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges (`WIRE_SCALE=2` for the same with every wire load doubled) |
+| `make doubled` | runs every specification row with every wire load doubled (`signoff run --only spec -D wire_scale=2` into `build/doubled`), outside CI, and writes the summary Every wire load doubled and the row table of the datasheet; `NORMAL` names the normal-load run folder |
 | `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
 | `make rtl` | compiles the logic and its benches in Icarus, runs the RTL smoke bench and checks synthesis in Yosys (part of `make build`) |
 
@@ -152,4 +155,4 @@ which `make setup` installs.
 | `sim/`      | Python bench runners and measurement code                        |
 | `tests/`    | pytest tests of the measurement code, with inputs in `tests/cases/` |
 | `signoff/`  | sign-off configuration, locked limits and the pending list      |
-| `doc/`      | design notes, design review, failure notes and plots            |
+| `doc/`      | datasheet, design notes, design review, failure notes, the crossing and wire-load summaries, and plots |
