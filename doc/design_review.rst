@@ -574,8 +574,8 @@ gives each with its status.
      - serious
      - The corners come first, then the doubled wire loads with the
        datasheet, then the flow, the faults and the release.
-     - in place as the order of the work. The doubled-load target is not
-       written yet (``signoff/pending``, ``wire_load_study``).
+     - in place as the order of the work. The doubled-load study is
+       ``make doubled`` (section 8).
    * - DR-43
      - A miss seen only at a crossing or at doubled loads, listed under its
        row's own key, fails CI, which finds the row met.
@@ -609,3 +609,67 @@ gives each with its status.
        9.53 and 0.84 % at tt, ss and ff, fresh-clone CI run of 58ca763). Bench
        model's bandwidth and margin rows still judge the loop without
        draws (``signoff/pending``, ``pump_reference_mismatch``).
+
+8. Covers at doubled wire loads
+===============================
+
+Every serious finding whose cover is a row or a bench run was run again
+with every wire load doubled, in the sign-off run of revision 2aaee4a with
+``-D wire_scale=2`` (``make doubled``), beside the same run at normal loads.
+The summary "Every wire load doubled" holds every figure. The following
+table gives the result for each group of covers. Findings covered by the CI
+time, the order of the work or the faults are not simulations and are left
+out here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Findings
+     - Cover at doubled loads
+     - Result, normal to doubled loads
+   * - DR-1, DR-2, DR-15, DR-16
+     - rows bandwidth_low, bandwidth_high, phase_margin; gains from vctrl
+       and vbp at the loop's band
+     - met: least bandwidth 9.18 to 9.07 MHz (ss), most 11.08 to 11.00 MHz
+       (ff), margin 70.5 to 70.3 deg (ff); gains within 0.5 %
+   * - DR-3, DR-45
+     - rows model_agreement and model_agreement_relative
+     - met: relative agreement at most 9.54 % (ss) at normal loads, at most
+       6.27 % (tt) doubled
+   * - DR-4, DR-27
+     - rows range_low, range_high, band_overlap, drift_margin
+     - met: range_high 5.053 to 5.042 GHz at ss, overlap at least 29.9 %,
+       drift margin at least 7.7 %
+   * - DR-5, DR-6, DR-9, DR-33 to DR-36
+     - rows lock_time, lock_time_all_ratios, logic_bench, logic_cases,
+       logic_reset
+     - met: 1.787 us at every corner, 13 cases with no failure, no
+       unknown output after reset
+   * - DR-7
+     - rows order_decode and release_order
+     - met after a fix: 6 of 8 states at ss on the first doubled run
+       (revision 7dace21), 8 at every corner at both loads once the
+       samplers' master pull-up had two fins (failure notes, section 14)
+   * - DR-11, DR-18, DR-31
+     - row phase_spacing; ring skew sensitivity
+     - missed at both, as at normal loads: 4.78 to 4.87 ps at ss; skew
+       sensitivity 0.68 to 0.69 ps per % at ss
+   * - DR-14, DR-26, DR-28, DR-44
+     - row static_phase_error; pump currents and pump bench at the loop's
+       bias
+     - met with 0.49 ps to spare: 14.59 to 19.51 ps at ss, because the
+       pump bench's zero-charge offset rises from 15.79 to 19.37 ps; pump
+       currents within 0.1 %
+   * - DR-17, DR-20, DR-21, DR-23, DR-29
+     - rows lock_tt, lock_all, lock_settled
+     - met: locked at every corner, slope at most 0.079 to 0.072 ps a cycle
+       (ff)
+   * - DR-19, DR-37
+     - row jitter, with jitter by source
+     - met: 2.93 ps at ss at both loads (estimates), bias share 2.58 to
+       2.59 ps
+   * - DR-40
+     - the crossings summary
+     - not run at doubled loads (``signoff/pending``,
+       ``crossings_doubled_loads``)

@@ -735,3 +735,30 @@ schematic, at the loop's bias of the fresh-clone CI run of revision 8d70bf8.
        committed.
      - The test case files were added past the rule (revision 58ca763);
        the next fresh-clone run passed.
+
+14. Doubled wire loads
+======================
+
+The following table lists the failures met with every wire load doubled
+(``signoff run --only spec -D wire_scale=2``, revision 7dace21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - order_decode gave 6 of 8 states at ss (8 at normal loads). States 0
+       and 2, ring 2 at +120 degrees, read no code, and state 0 is the named
+       order, so the sequencer would have retried the release and set order
+       failed.
+     - Ring 2's data d2 falls 36 ps before c0 rises at ss (the converters
+       fall sooner than they rise, which takes the setup from 60 degrees
+       to 36 ps). The master of the sampler pulls m3 up through two one-fin
+       pmos devices and reached only half the supply by the clock edge, so
+       order3 sat near 0.17 V (a copy of the state 0 run, 5 ns long,
+       showed it held there).
+     - The master's pull-up stack of all four samplers has two fins
+       (revision 2aaee4a). The same copy of the state 0 run then read
+       0001 from 1.8 ns on, with m3 at 0.64 V.
