@@ -67,7 +67,8 @@ swing from vss to vdd.
    * - win
      - out
      - high while the PFD's UP and DN pulses differ by less than the lock
-       window (37.5 to 47.5 ps over the corners)
+       window (37.5 to 47.5 ps over the corners, hand runs of the PFD
+       window bench, schematic, design notes, section 6)
    * - band0 to band2
      - in
      - band of the current DAC, band 0 slowest
@@ -179,8 +180,8 @@ binary over the three bits, each trial band counted over 32 reference
 cycles, and the final count keeps the nearer of the result and the band
 above it over 64 cycles. The loop then closes, and lock is flagged after
 four 32-cycle windows that each count within one of 32 and 32 cycles of win.
-From reset to the lock flag takes 1.79 us at N = 16 (model with the RTL,
-section 5).
+From reset to the lock flag takes 1.79 us at N = 16 (bench model, cold start
+of the loop model with the RTL, every corner, section 5).
 
 4.2 Ratios and band override
 ----------------------------

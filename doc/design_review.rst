@@ -582,7 +582,9 @@ gives each with its status.
      - moderate
      - Such a miss is listed under a key with no colon that names the case.
      - in place: crossing misses stand in ``signoff/pending`` as
-       ``crossing_CASE_ROW``.
+       ``crossing_CASE_ROW``, and ``sim/wireloads.py`` names a row that
+       misses only at doubled loads ``doubled_loads_ROW`` (none in the
+       doubled-load run of revision 2aaee4a, section 8).
    * - DR-44
      - The static phase error at ss is a switching charge, not a current
        mismatch.

@@ -6,10 +6,10 @@ import concurrent.futures
 import re
 import subprocess
 import sys
-import textwrap
 from pathlib import Path
 
 from sim import wireloads
+from sim.wireloads import paragraph, rst_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pll.toml"
@@ -116,18 +116,6 @@ def stops(log):
         if match := STOP.match(line.strip()):
             found.append((match.group(1), match.group(2).replace(str(ROOT) + "/", "")))
     return found
-
-
-def rst_table(rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in rows:
-        out.append(f"   * - {row[0]}".rstrip())
-        out += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return out
-
-
-def paragraph(text):
-    return textwrap.fill(text, 76).splitlines() + [""]
 
 
 def summary(revision, out=OUT, wire=1.0):

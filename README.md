@@ -33,7 +33,8 @@ come from the schematic (the hand-written netlists of `circuits/` with 0.15 fF
 wire loads and 10 fF phase loads) and name their bench and corner. They are
 from the fresh-clone run of `.ci/run` at revision 58ca763, with the stronger
 dummy follower in the pumps, which gave the same loop and step figures as the
-hand runs of 2f1ef21. CI repeats them on every landing. The osc and spacing
+hand runs of 2f1ef21. The fresh-clone run of b80a135, with the wider order
+samplers, gave the same figures to the digits shown here (the largest moves 0.012 dB of spur at ff and 0.03 deg of margin at ff). CI repeats them on every landing. The osc and spacing
 benches run at a 2 ps maximum step, the model, loop and step benches at 1 ps.
 Rows that are not met or not built stand in `signoff/pending` with their
 reason. The datasheet (`doc/datasheet.rst`) gives ports, modes and
