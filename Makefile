@@ -8,7 +8,7 @@ CORNER   ?= tt
 STEP_PS  ?= 1
 PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl crossings doubled
+.PHONY: all setup build test loop osc bench signoff steps plots clean seeds ratios step-check settle-check rtl crossings doubled flow
 
 all: build
 
@@ -34,6 +34,10 @@ osc: setup
 
 bench: setup
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the logic through the kit's OpenROAD flow, in build/flow/spec/flow/tt/orfs
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow
 
 # whole sign-off
 signoff: build

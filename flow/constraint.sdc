@@ -1,0 +1,37 @@
+# =============================================================================
+# constraint.sdc  Timing of the PLL controller (ps and fF, the kit's units)
+# =============================================================================
+current_design pll_ctrl
+
+# -----------------------------------------------------------------------------
+# Clocks
+# -----------------------------------------------------------------------------
+# ref_clk: the 250 MHz reference
+create_clock -name ref_clk -period 4000 [get_ports ref_clk]
+# fb: the divided oscillator, 3.5 GHz / 14 to 4.5 GHz / 18 at lock; the band
+# search can reach 4.9 GHz / 14 = 350 MHz, so 2500 ps (400 MHz) bounds it
+create_clock -name fb -period 2500 [get_ports fb]
+# clock jitter and the tree's spread, a bound for setup and for hold
+set_clock_uncertainty -setup 50 [all_clocks]
+set_clock_uncertainty -hold 10 [all_clocks]
+# fb_count crosses in Gray code through two flops, lock_detect's watchdog
+# through a toggle and two flops: the two clocks have no phase relation
+set_clock_groups -asynchronous -group {ref_clk} -group {fb}
+
+# -----------------------------------------------------------------------------
+# Inputs and outputs, a fifth of the reference period each side
+# -----------------------------------------------------------------------------
+set io_delay 800
+set inputs [list rst_n win reg_wr {reg_addr[*]} {reg_wdata[*]} {order[*]}]
+foreach port $inputs {
+  set_input_delay $io_delay -clock ref_clk [get_ports $port]
+}
+set_output_delay $io_delay -clock ref_clk [all_outputs]
+set_load 2 [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports $inputs]
+
+# -----------------------------------------------------------------------------
+# Derate: 5 % either side on every cell and net, at every step
+# -----------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
