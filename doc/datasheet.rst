@@ -755,3 +755,67 @@ reason in the pending list of the sign-off configuration.
        with no draws, are met
    * - faults
      - the four planted faults of sign-off are not built yet
+
+9. Interface to the phase interpolators
+=======================================
+
+Per-lane phase interpolators are to sit between adjacent outputs. This
+section gives what the 24 outputs offer them; it is a note for that work,
+not a row of the specification. Each output ph[k] is the output inverter
+of its own CML-to-CMOS converter, and ph[k] lags ph[k-1] by a 24th of the
+period. The following table gives the nominal step at each ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 44
+
+   * - Ratio
+     - Output
+     - Nominal step
+     - Spacing error measured
+   * - 14
+     - 3.5 GHz
+     - 11.90 ps
+     - not measured
+   * - 16
+     - 4.0 GHz
+     - 10.42 ps
+     - 3.45 ps at tt, 4.78 ps at ss, 3.83 ps at ff, worst of seeds 1 to 8
+       (spacing bench, schematic, fresh-clone CI run of b80a135), against
+       the 2.0 ps limit
+   * - 18
+     - 4.5 GHz
+     - 9.26 ps
+     - not measured
+
+The following table gives the drive and the load that the design assumes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Value
+   * - driver
+     - one inverter a phase, nmos 14 fins and pmos 20 fins at 20 nm, sized
+       for a fall under 25 ps into 10 fF at ss (``circuits/c2c.sp``)
+   * - load the design is judged with
+     - 10 fF a phase plus the 0.15 fF local wire load, standing for the
+       distribution to all four lanes; the 10 fF is the whole load of one
+       phase, so the four lanes' interpolator inputs and wires must share
+       it, or each lane must buffer its phases, which adds its own skew
+   * - equal loads
+     - ph0 also drives the divider and one order-sampler tap, and the
+       other outputs carry dummies of the same gates, so every phase sees
+       the same load; an interpolator that loads phases unequally moves
+       their spacing
+   * - spacing
+     - the spacing error is over its limit at every corner (section 8);
+       an interpolator that trims per phase would meet a fixed error that
+       the mismatch draws set, mostly in the cells (ring-to-ring and output
+       polarity terms, design notes)
+   * - not measured
+     - edge rate and duty cycle of the outputs, the spacing at N = 14 and
+       18, and the spacing into any load other than 10 fF; the spacing
+       bench runs at 4.0 GHz alone
+

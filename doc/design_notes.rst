@@ -2066,3 +2066,96 @@ and step benches. The following table gives what each case showed.
 
 Each stop is a guard of the bench that cannot decide, not a row that reads
 met, so each stands in ``signoff/pending`` under a key that names its case.
+
+
+17. Logic through the OpenROAD flow
+===================================
+
+Bench flow runs the kit's stock OpenROAD flow (``$FLOW_HOME``, platform
+asap7) on the logic from synthesis to the finish report, with
+``flow/config.mk`` and ``flow/constraint.sdc``. It routes in a fresh work
+folder, ``orfs`` under the bench's own run folder, on every run: the flow's
+stages depend on their inputs' results and not on the configuration, so a
+work folder kept from an earlier run would give that run's reports after a
+change to the configuration or the constraints. Each report the bench reads
+must be newer than the run's start, and one that is missing or older stops
+the bench. The following table gives the settings and the reason for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 46
+
+   * - Setting
+     - Value
+     - Reason
+   * - synthesis corner
+     - CORNER = WC
+     - the platform's default is the fast corner
+   * - timing corners
+     - CORNERS = slow fast, with the platform's WC and BC NLDM Liberty
+     - every repair and every report sees both; setup binds at slow, hold at
+       fast
+   * - derate
+     - early 0.95, late 1.05 (in the constraints)
+     - carried into every step of the flow, and read back from its final
+       constraints
+   * - hold margin
+     - HOLD_SLACK_MARGIN = 20 ps
+     - the repair leaves 20 ps past zero at each corner
+   * - clocks
+     - ref_clk 4000 ps; fb 2500 ps; asynchronous to each other
+     - fb reaches 350 MHz at most in the band search (4.9 GHz over 14); only
+       Gray-coded counts and synchronised flags cross
+   * - uncertainty
+     - 50 ps for setup, 10 ps for hold
+     - one 50 ps figure for both stopped the clock-tree step (failure
+       notes, section 15)
+   * - inputs and outputs
+     - 800 ps, a fifth of the reference period, each side; 2 fF loads
+     - the register port and the analog top's flags are timed, not cut
+   * - floorplan
+     - 40 % utilisation, density 0.60
+     - room for the hold buffers and the routes of a 1,400-cell block
+
+The bench prints four figures read from the flow's own reports: the last
+violation count of the detailed-route log, which must equal the route
+metrics' ``detailedroute__route__drc_errors``; the worst setup and hold
+slack over both corners from the final metrics (``finish__timing__setup__ws``
+and ``finish__timing__hold__ws``, in ps on this kit, printed in ns); and the
+smaller of the early and late derate in the flow's final constraints. It
+also checks that the finish report's power section names both corners, so
+a run that timed one corner alone cannot pass for one that timed two. The
+following table gives the figures of the hand run of revision 1e56e97
+(``signoff sim signoff/pll.toml flow``), which the sign-off run repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Where it binds
+   * - route violations
+     - 0
+     - the router's fifth pass (218, 5, 7, 1, then 0)
+   * - worst setup slack
+     - 1.896 ns
+     - slow corner
+   * - worst hold slack
+     - 0.0217 ns
+     - fast corner, ``u_lock.toggle_sample`` to ``u_lock.toggle_last``
+       in the fb domain
+   * - derate
+     - 5 %
+     - both sides
+   * - standard cells, their area
+     - 1,386, 162.4 um2
+     - 60 of them timing-repair buffers
+   * - CPU
+     - 4.0 to 4.9 minutes
+     - two OpenROAD threads
+
+The flow's ``make lvs`` fails as installed on this machine, so no step
+depends on it, and the routed block has no layout-versus-schematic check.
+No GDS, database or report of the flow is committed.
+

@@ -762,3 +762,34 @@ The following table lists the failures met with every wire load doubled
      - The master's pull-up stack of all four samplers has two fins
        (revision 2aaee4a). The same copy of the state 0 run then read
        0001 from 1.8 ns on, with m3 at 0.64 V.
+
+15. Logic through the OpenROAD flow
+===================================
+
+The following table lists the failures of the first runs of the stock
+OpenROAD flow on the logic (flow configuration of revision 1e56e97, run by
+hand in a scratch work folder).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The clock-tree step stopped with RSZ-0060 (maximum buffer count)
+       after inserting 275 hold buffers, with hold still 8.5 ps short at
+       ``u_lock.ref_toggle``.
+     - One 50 ps clock uncertainty served setup and hold alike. Together
+       with the 20 ps hold margin it asked every short path, such as the
+       toggle flop's own inverter, for 70 ps of delay, which buffers at the
+       fast corner could not add.
+     - Setup keeps 50 ps of uncertainty and hold takes 10 ps, a bound on
+       the tree's spread between two flops of one clock. The tree step then
+       needed 15 hold buffers, and the routed run ended with 21.7 ps of hold
+       slack at the fast corner.
+   * - A trial with 90 % core utilisation (placement density 0.97), tried
+       as a layout slip for the planted faults, stopped in global placement.
+     - The core had no room for the cells at that density.
+     - Not used as a fault, since a flow that stops is no catch; the
+       planted layout slip is a swapped derate (design notes, section 17).

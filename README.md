@@ -68,7 +68,10 @@ loads and with every wire load doubled.
 | jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic | met |
 | jitter_stretch | at most 3 ps rms | 2.93 ps at ss, as above | as above | met |
 | coupling_gain | no limit | 10.39 dB (tt), 5.96 dB (ss), 14.09 dB (ff), one ring of four cells against twelve | as above | printed |
-| flow rows | see `signoff/pll.limits.toml` | the logic has not been through the flow yet | | pending |
+| route_violations | 0 | 0 | flow bench, the logic through the stock OpenROAD flow on asap7, routed | met |
+| setup_slack | at least 0 ns | 1.896 ns (slow corner) | flow bench, worst of the slow and fast Liberty corners, 5 % derate | met |
+| hold_slack | at least 0 ns | 0.0217 ns (fast corner) | flow bench, as above, repaired with a 20 ps hold margin | met |
+| flow_derate | at least 5 % | 5 % | flow bench, read from the flow's final constraints | met |
 
 A run counts as locked only when the last 15 reference-to-feedback offsets
 lie within 5 ps of their mean and their fitted slope is under 0.1 ps a cycle.
@@ -127,6 +130,7 @@ read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges (`WIRE_SCALE=2` for the same with every wire load doubled) |
 | `make doubled` | runs every specification row with every wire load doubled (`signoff run --only spec -D wire_scale=2` into `build/doubled`), outside CI, and writes the summary Every wire load doubled and the row table of the datasheet; `NORMAL` names the normal-load run folder |
 | `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
+| `make flow` | runs the logic through the kit's OpenROAD flow (bench flow) in `build/flow`, in a fresh work folder |
 | `make rtl` | compiles the logic and its benches in Icarus, runs the RTL smoke bench and checks synthesis in Yosys (part of `make build`) |
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
