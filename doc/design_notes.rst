@@ -2159,3 +2159,95 @@ The flow's ``make lvs`` fails as installed on this machine, so no step
 depends on it, and the routed block has no layout-versus-schematic check.
 No GDS, database or report of the flow is committed.
 
+
+18. Planted faults
+==================
+
+Four faults are planted by the sign-off run, each a patch in
+``tests/faults/`` applied to a copy of the project, whose first lines say
+that it is a deliberate test bug. Each must turn a row that passes into one
+that fails. Sign-off runs the faults after every bench has ended, two cores
+a fault, and a fault aimed at a row reruns that row's bench at each of the
+row's corners. Before a fault was built its cost was worked out as its
+bench's CPU at the row's corners over two cores, from the fresh-clone CI run
+of revision 4fd0daf, and each circuit fault was aimed at the cheapest bench
+whose row passes without it. The following table gives the benches that a
+fault could aim at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 20 40
+
+   * - Bench
+     - CPU minutes, its corners
+     - Wall minutes on two cores, at least
+     - Use
+   * - flow
+     - 4.9 (one run)
+     - 2.5
+     - the layout fault
+   * - logic
+     - 8.0 (tt alone)
+     - 4
+     - the logic fault
+   * - spacing
+     - 16.2 (tt, ss, ff)
+     - 8
+     - no target: phase_spacing fails without a fault
+   * - osc
+     - 45.0 (tt, ss, ff)
+     - 22.5
+     - the circuit fault of a short bench
+   * - model
+     - 53.9 (tt, ss, ff)
+     - 27
+     - the circuit fault that moves a row of the model
+   * - step, loop
+     - 96.8 and 130.2 (tt, ss, ff)
+     - 48 and 65
+     - too costly
+
+Each fault was tried by hand on a scratch copy with its patch applied, with
+``signoff sim`` at tt (the flow at its one run), at revision 1e56e97 and
+before. The following table gives each fault and what caught it there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 36 16 28
+
+   * - Fault
+     - Slip
+     - Row
+     - Hand run of the patched copy
+   * - pump2_four_units
+     - pump 2's seven always-on units, the proportional path into vbp,
+       drawn with four units' fins, so pump 2 carries 5 of its 8 units at
+       N = 16
+     - bandwidth_low
+     - least bandwidth 7.44 MHz at N = 14 (limit 8), phase margin 57.0 deg;
+       pump 2 at 17.1 to 17.4 uA at N = 16 against pump 1's 26.3 uA
+   * - order_taps_swapped
+     - the order samplers' data taps of rings 1 and 2 (ph16 and ph20)
+       swapped in the core
+     - order_decode
+     - none of the eight forced ring states reads its own code (0 of 8);
+       release_order still 1
+   * - logic_any_order
+     - the sequencer takes any code that the samplers read as the named
+       order
+     - logic_bench
+     - 2 failures: case order_retry made 1 release for 2 wrong codes, case
+       order_failure never raised order failed
+   * - flow_swapped_derate
+     - early and late derate swapped in the flow's constraints
+     - flow_derate
+     - -5 % read from the flow's final constraints; route, setup and hold
+       still met
+
+A first try of the pump fault with a single unit's fins in place of seven
+was not kept: bench model stopped at tt because the loop's step response
+had not settled at the end of its run (1.024 of the step), and a bench that
+stops is no catch. The four patches change no file of the product, and
+``make build`` in a copy with the logic fault stops at the RTL smoke bench,
+which also sees it.
+

@@ -112,6 +112,52 @@ def table(found, wall_minutes=None):
     return lines
 
 
+def collect_faults(faults):
+    """{fault: {(bench, corner): minutes or None}} from the fault runs under a sign-off run's faults folder,
+    FAULT/run/spec/BENCH/CORNER/command.log; {} when the run planted no fault."""
+    faults = Path(faults)
+    found = {}
+    if not faults.is_dir():
+        return found
+    for folder in sorted(path for path in faults.iterdir() if path.is_dir()):
+        logs = sorted((folder / "run" / "spec").glob("*/*/command.log"))
+        found[folder.name] = {(log.parent.parent.name, log.parent.name): bench_minutes(log) for log in logs}
+    return found
+
+
+def fault_table(found, bench_total=None):
+    """Lines giving each fault's reruns with their CPU minutes, the faults' sum and, given the benches'
+    sum, the whole run's. A fault that reran nothing, or a rerun that printed no figure, makes the sums
+    lower bounds."""
+    lines = [f"{'fault':<24}{'reruns (bench corner minutes)':<50}{'sum':>10}"]
+    total, missing = 0.0, []
+    for fault in sorted(found):
+        runs = found[fault]
+        if not runs:
+            missing.append(f"{fault} (no rerun)")
+        cells, fault_sum = [], 0.0
+        for (bench, corner), minutes in sorted(runs.items()):
+            if minutes is None:
+                missing.append(f"{fault}: {bench} at {corner}")
+                cells.append(f"{bench} {corner} none")
+            else:
+                cells.append(f"{bench} {corner} {minutes:.1f}")
+                fault_sum += minutes
+        total += fault_sum
+        lines.append(f"{fault:<24}{', '.join(cells) or '-':<50}{fault_sum:>10.1f}")
+    bound = "at least " if missing else ""
+    lines.append(f"CPU minutes of every fault: {bound}{total:.1f}")
+    if bench_total is not None:
+        lines.append(f"CPU minutes of the sign-off run, benches and faults: {bound}{bench_total + total:.1f}")
+    if missing:
+        lines.append("no cpu_minutes figure: " + ", ".join(missing))
+    return lines
+
+
+def bench_sum(found):
+    return sum(minutes for row in found.values() for minutes in row.values() if minutes is not None)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU minutes of every bench of a sign-off run")
     parser.add_argument("spec", help="the run's spec folder, such as build/signoff/pll/spec")
@@ -125,6 +171,16 @@ def main(argv=None):
     wall = None if args.wall is None else args.wall / 60
     print("\n".join(table(found, wall)))
     print("\n".join(run_table(args.spec)))
+    faults = Path(args.spec).parent / "faults"
+    try:
+        planted = collect_faults(faults)
+    except (OSError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    if planted:
+        print("\n".join(fault_table(planted, bench_sum(found))))
+    else:
+        print(f"no fault runs under {faults}")
     return 0
 
 

@@ -55,3 +55,41 @@ def test_run_sums():
     assert sums["settling"] == pytest.approx((17.84, 288.5))
     lines = cpu.run_table(CASES / "benches")
     assert any(line.startswith("loop      tt") and "35.9 min, 107 ns" in line for line in lines)
+
+
+WITH_FAULTS = CASES / "withfaults"
+
+
+def test_fault_reruns_add_to_the_run():
+    found = cpu.collect_faults(WITH_FAULTS / "faults")
+    assert found["order"] == {("osc", "ss"): 11.0, ("osc", "tt"): 13.5}
+    assert found["pump"] == {("model", "tt"): 18.25}
+    assert found["stopped"] == {("model", "ss"): None}
+    lines = cpu.fault_table(found, bench_total=cpu.bench_sum(cpu.collect(WITH_FAULTS / "spec")))
+    # 24.5 + 18.25 over the faults, 12.0 more with the benches; the stopped rerun makes both bounds
+    assert "CPU minutes of every fault: at least 42.8" in lines
+    assert "CPU minutes of the sign-off run, benches and faults: at least 54.8" in lines
+    assert lines[-1] == "no cpu_minutes figure: stopped: model at ss"
+
+
+def test_run_without_faults_and_fault_without_rerun(tmp_path):
+    assert cpu.collect_faults(tmp_path / "faults") == {}
+    (tmp_path / "faults" / "idle").mkdir(parents=True)
+    lines = cpu.fault_table(cpu.collect_faults(tmp_path / "faults"))
+    assert "CPU minutes of every fault: at least 0.0" in lines
+    assert lines[-1] == "no cpu_minutes figure: idle (no rerun)"
+
+
+def test_main_prints_the_faults(capsys):
+    assert cpu.main([str(WITH_FAULTS / "spec")]) == 0
+    out = capsys.readouterr().out
+    assert "CPU minutes of every bench: 12.0" in out
+    assert "order" in out and "osc tt 13.5" in out
+
+
+def test_garbled_fault_figure_fails(tmp_path):
+    log = tmp_path / "faults" / "bad" / "run" / "spec" / "osc" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cpu_minutes = twelve\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        cpu.collect_faults(tmp_path / "faults")
