@@ -755,6 +755,15 @@ revision a6773bd with the same benches and only documents changed, took
 47.0 minutes and 347.5 CPU minutes, so ``ci_time`` stays in
 ``signoff/pending``.
 
+The fresh-clone CI runs of revisions b80a135 and 4fd0daf, with the same
+benches, took 52.3 and 45.3 minutes (387.6 and 350.1 CPU minutes). The
+flow bench adds about 4.3 CPU minutes at tt and the four planted faults
+108.3 after the benches (section 18). The release run of revision ee1a173,
+on a quiet machine, took 42.6 minutes for the benches and 62.5 minutes with
+its faults, 436.1 CPU minutes in all, under the 75 minutes that the run with
+its faults may take, so ``ci_time`` is off ``signoff/pending``. The benches'
+CPU still varies by about a tenth between runs.
+
 The noise budget adds its runs to bench model (section 14). The following
 table gives their CPU minutes a corner from the hand runs of bench model at
 revision 8b7c927, three corners at once on 8 shared cores beside three loop
@@ -2250,4 +2259,63 @@ had not settled at the end of its run (1.024 of the step), and a bench that
 stops is no catch. The four patches change no file of the product, and
 ``make build`` in a copy with the logic fault stops at the RTL smoke bench,
 which also sees it.
+
+In the release run of revision ee1a173 (``signoff run --release``) the
+faults check passed with all four faults caught: bandwidth_low fell to 6.82
+MHz at ss and read 6.82 to 7.88 MHz over the three corners with pump 2 at
+four units; order_decode read 0 of 8 at every corner with the taps swapped;
+logic_bench gave 2 failures; flow_derate read -5 %. The four reruns took
+108.3 CPU minutes (model 53.1, osc 41.5, logic 8.4, flow 5.3) and 19.9
+minutes of wall time after the benches' 42.6, 62.5 minutes in all on 8
+cores, under the 75 minutes that the run with its faults may take. The
+model fault sets the faults' wall time. Were bench model split in two, its
+fits and loop responses (bandwidth, margin, lock time) in one bench and its
+noise budget (the kick runs, about 9 of its 18 CPU minutes a corner) in
+another, the pump fault would rerun only the first, about 30 CPU minutes,
+and bench osc's fault would set the faults' time; that split changes the
+benches that the locked figures name, so it is left.
+
+
+19. Release
+===========
+
+The closing run is the release run of revision ee1a173, ``signoff run
+signoff/pll.toml --release`` in a scratch copy on 8 cores. Its verdict is
+SIGNOFF FAIL, because the release bars allow no open item and one row of
+the specification is open: 27 of 28 specification items pass, lock passes,
+and the faults check passes. Every figure but the flow rows equals that of
+the fresh-clone CI run of revision b80a135 to the digits of the sign-off
+table.
+
+Phase spacing is the open row, at 3.45 ps at tt, 4.78 ps at ss and 3.83 ps
+at ff against 2.0 ps (worst of seeds 1 to 8, spacing bench, schematic). The
+analysis and the three attempts follow. The error is set by threshold
+mismatch: the ring cells alone give 1.09 ps rms at tt and the converters
+0.53 ps (section 7). Offsets fall as the inverse root of the device area, so
+bringing the worst of eight seeds from 4.78 ps to 2.0 ps at ss takes 2.4
+times less error, or about 5.7 times the area of every device that sets it.
+The attempts, recorded in the pending list and in the failure notes
+(section 6), bear that out.
+(1) Fixed share and band units 4 times longer and wider gave 3.20 ps at tt.
+(2) Pair, loads and tails at twice their length, with fewer gate capacitor
+fins, left no band that reaches 4 GHz. (3) Pair, diode, tuned loads and
+tails at twice their length and fins (four times the area) gave 1.93 ps at
+tt, 2.77 ps at ss and 3.22 ps at ff, a gain of 1.7 to 1.8 where the area
+alone predicts 2. Reaching 2.0 ps at ss from attempt 3 takes about twice
+the area again, some 8 times the first design's. The ring's node capacitance
+grows with that gate area, so holding 4.5 GHz at ss takes the tail and
+converter currents up in proportion, and the converters alone draw 5.2 mW at
+tt today (section 5): at 8 times the current the power row (20 mW at tt)
+cannot hold. Without a trim, which the row excludes, phase spacing is out
+of reach at this supply and topology. It stays in ``signoff/pending`` with
+its best figure and attempts; the locked limits name a row out of reach
+only from outside the project.
+
+The two stretch rows were each judged in the release run, and both are met:
+the reference spur is at most -49.2 dBc (ss) against -35 dBc, and the
+jitter estimate at most 2.93 ps (ss) against 3 ps, from simulated
+sensitivities and device noise. The jitter line has 0.07 ps to spare at ss
+and is missed at one crossing (ff devices with passives 15 % high, 3.001 ps,
+Crossings of the operating ranges), so it holds at the corners but not with
+margin.
 

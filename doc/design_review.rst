@@ -419,7 +419,10 @@ fresh-clone CI run. The following table lists its findings, DR-28 to DR-32.
        CI run of 58ca763, with the noise budget and the stronger pump
        follower, took 43.9 minutes and 337.1 CPU minutes on a quiet
        machine, and the run of a6773bd, with the same benches, 47.0
-       minutes and 347.5 CPU minutes, so ``ci_time`` stays listed.
+       minutes and 347.5 CPU minutes, so ``ci_time`` stayed listed. The
+       release run of ee1a173 took 42.6 minutes for the benches and 62.5
+       with the four faults (436.1 CPU minutes), under the 75 minutes of a
+       run with its faults, and ``ci_time`` is off the list.
    * - DR-31
      - Phase spacing stays at 3.46, 4.83 and 3.83 ps after three attempts.
      - serious, recorded
@@ -549,8 +552,13 @@ gives each with its status.
      - serious
      - Each fault's cost is worked out before it is built, and each circuit
        fault is aimed at the cheapest bench whose row passes without it.
-     - open: no fault is built yet (``signoff/pending``, fault rows). The
-       CPU of every bench is printed at the end of CI.
+     - in place: the release run of revision ee1a173 (``signoff run
+       --release``, 8 cores) took 62.5 minutes of wall time, 42.6 for the
+       benches and 19.9 for the four faults, and 436.1 CPU minutes, 108.3
+       of them in the faults' reruns (model 53.1, osc 41.5, logic 8.4, flow
+       5.3). CI prints the CPU of every bench and of each fault's reruns
+       (``sim/cpu.py``). The circuit faults aim at bench osc and bench
+       model, the cheapest whose rows pass (design notes, section 18).
    * - DR-40
      - A crossing kept as a corner of the configuration runs every bench
        there and fails the loop rows.
@@ -566,8 +574,12 @@ gives each with its status.
      - serious
      - The flow routes in a fresh work folder under its run's own output
        folder, and fails on a report older than the run.
-     - open: the flow script of the logic is not written yet
-       (``signoff/pending``, flow rows).
+     - in place: bench flow (``sim/bench_flow.py``) routes in ``orfs``
+       under its run folder, emptied on every run, and fails on a missing
+       report or one older than the run (``tests/test_flow.py``). The
+       layout fault flow_swapped_derate, a slip in the flow's constraints,
+       was caught in the release run of revision ee1a173: flow_derate read
+       -5 %.
    * - DR-42
      - The remaining attempts, the crossings, the faults and the release do
        not fit one piece of work.

@@ -68,10 +68,22 @@ loads and with every wire load doubled.
 | jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic | met |
 | jitter_stretch | at most 3 ps rms | 2.93 ps at ss, as above | as above | met |
 | coupling_gain | no limit | 10.39 dB (tt), 5.96 dB (ss), 14.09 dB (ff), one ring of four cells against twelve | as above | printed |
-| route_violations | 0 | 0 | flow bench, the logic through the stock OpenROAD flow on asap7, routed | met |
-| setup_slack | at least 0 ns | 1.896 ns (slow corner) | flow bench, worst of the slow and fast Liberty corners, 5 % derate | met |
-| hold_slack | at least 0 ns | 0.0217 ns (fast corner) | flow bench, as above, repaired with a 20 ps hold margin | met |
-| flow_derate | at least 5 % | 5 % | flow bench, read from the flow's final constraints | met |
+| route_violations | 0 | 0 | flow bench, the logic through the stock OpenROAD flow on asap7, routed (release run of ee1a173) | met |
+| setup_slack | at least 0 ns | 1.896 ns (slow corner) | flow bench, worst of the slow and fast Liberty corners, 5 % derate (same run) | met |
+| hold_slack | at least 0 ns | 0.0217 ns (fast corner) | flow bench, as above, repaired with a 20 ps hold margin (same run) | met |
+| flow_derate | at least 5 % | 5 % | flow bench, read from the flow's final constraints (same run) | met |
+
+The release run of revision ee1a173 (`signoff run signoff/pll.toml
+--release`, 8 cores) gave every row above to the digits shown, flow rows
+included. Its verdict is SIGNOFF FAIL, because the release bars allow no open
+item and phase_spacing is open: 27 of the 28 specification items pass, and
+the faults check passes with all four planted faults caught (section 3).
+phase_spacing has three recorded attempts and an analysis that puts it out
+of reach without a trim at this supply and power (design notes, section 19);
+it is printed as unmet with its best figure, 4.78 ps at ss, in
+`signoff/pending`. The release run took 62.5 minutes of wall time, 42.6 of them for the
+benches and 19.9 for the faults, and 436.1 CPU minutes, 108.3 of them in the
+faults' reruns.
 
 A run counts as locked only when the last 15 reference-to-feedback offsets
 lie within 5 ps of their mean and their fitted slope is under 0.1 ps a cycle.
@@ -97,7 +109,8 @@ Other figures of the same runs follow.
 | the same at 6ac01e4 | osc 22.8 / 21.6 / 24.3, spacing 8.5 / 8.3 / 9.3, model 18.6 / 15.8 / 17.4 (with three cold starts of 0.4 to 0.5 CPU minutes each), loop 73.5 / 66.0 / 76.1, step 53.7 / 47.9 / 56.9, logic 12.8 (tt alone) | `.ci/run` in a fresh clone of 6ac01e4, 8 cores shared |
 | the same at 8d70bf8 | osc 13.7 / 13.0 / 15.0, spacing 5.4 / 5.1 / 5.5, model 18.8 / 16.4 / 17.8 (with the noise budget), loop 43.3 / 37.8 / 45.3, step 31.9 / 27.5 / 34.0, logic 8.1 (tt alone) | `.ci/run` in a fresh clone of 8d70bf8, 8 cores shared with hand runs |
 | the same at 58ca763 | osc 14.5 / 13.5 / 15.6, spacing 5.1 / 4.9 / 5.0, model 19.5 / 18.1 / 18.7, loop 41.2 / 36.6 / 44.0, step 32.2 / 26.5 / 33.3, logic 8.4 (tt alone) | `.ci/run` in a fresh clone of 58ca763, 8 cores |
-| whole sign-off run | 47.0 minutes of wall time on 8 cores (347.5 CPU minutes) at a6773bd and 43.9 minutes (337.1 CPU minutes) at 58ca763, both on a quiet machine, so the 45-minute limit holds only on a good run (`ci_time` pending); 50.8 minutes (338.6 CPU minutes) at 8d70bf8 with hand runs sharing the machine; 72.3 minutes (533.6) at 6ac01e4; 43.7 minutes (310.9) at ec43dbd | `.ci/run` in fresh clones of those revisions |
+| whole sign-off run with the four faults | 62.5 minutes of wall time on 8 cores (436.1 CPU minutes: benches 327.8, faults 108.3) at ee1a173, the release run | `signoff run --release` in a scratch copy of ee1a173 on a quiet machine |
+| whole sign-off run | 47.0 minutes of wall time on 8 cores (347.5 CPU minutes) at a6773bd and 43.9 minutes (337.1 CPU minutes) at 58ca763, both on a quiet machine, so the 45-minute limit of the benches alone held only on a good run; 50.8 minutes (338.6 CPU minutes) at 8d70bf8 with hand runs sharing the machine; 72.3 minutes (533.6) at 6ac01e4; 43.7 minutes (310.9) at ec43dbd | `.ci/run` in fresh clones of those revisions |
 
 The three plots below are drawn by `sim/plots.py` (`make plots`) from the
 hand runs of revision 0b486ed at tt (osc bench at 2 ps, loop and step
@@ -115,7 +128,23 @@ because ngspice's devices are silent in transient (design notes, section 14).
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
-## 3. Running
+## 3. Planted faults
+
+Sign-off plants four faults, each a patch in `tests/faults/` applied to a
+copy of the project, whose first lines say that it is a deliberate test bug.
+Each must turn a row that passes into one that fails. The following table
+gives each with what caught it in the release run of ee1a173.
+
+| fault | slip | caught by | figure with the fault | rerun CPU minutes |
+|---|---|---|---|---|
+| pump2_four_units | pump 2's seven always-on units drawn with four units' fins | bandwidth_low (model bench) | 6.82 MHz at ss, 7.88 MHz at most over tt, ss, ff (limit 8) | 53.1 |
+| order_taps_swapped | the order samplers' data taps of rings 1 and 2 swapped in the core | order_decode (osc bench) | 0 of 8 states at every corner | 41.5 |
+| logic_any_order | the sequencer takes any order code as the named order | logic_bench (logic bench) | 2 failures | 8.4 |
+| flow_swapped_derate | early and late derate swapped in the flow's constraints | flow_derate (flow bench) | -5 % | 5.3 |
+
+The costs and the choice of benches are in the design notes, section 18.
+
+## 4. Running
 
 Two commands do all the set-up on a fresh machine of this kind (Debian, with
 ngspice 45 and its Icarus bridge for d_cosim, Icarus Verilog 13, Yosys with
@@ -135,8 +164,8 @@ read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 
 `.ci/run` calls `make setup`, `make build` and `make test`, then
 `signoff run` on every configuration in `signoff/`, and prints the CPU
-minutes of every bench at every corner, their sum, the sign-off run's wall
-time and `signoff/pending`.
+minutes of every bench at every corner, of each planted fault's reruns,
+their sums, the sign-off run's wall time and `signoff/pending`.
 
 The project needs the sign-off command `signoff` (`signoff help`), which
 judges every figure against the locked limits in `signoff/pll.limits.toml`.
@@ -148,7 +177,7 @@ The Python measurement code runs on the system interpreter `/usr/bin/python3`
 with Debian's `python3-numpy`, `python3-pytest` and `python3-matplotlib`,
 which `make setup` installs.
 
-## 4. Repository
+## 5. Repository
 
 | folder      | contents                                                         |
 |-------------|------------------------------------------------------------------|
@@ -158,6 +187,7 @@ which `make setup` installs.
 | `rtl/`      | the control logic in SystemVerilog, one module a file                  |
 | `tb/`       | the logic's reset test, its smoke bench and its d_cosim wrapper        |
 | `sim/`      | Python bench runners and measurement code                        |
-| `tests/`    | pytest tests of the measurement code, with inputs in `tests/cases/` |
+| `tests/`    | pytest tests of the measurement code, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `flow/`     | configuration and constraints of the logic in the kit's OpenROAD flow |
 | `signoff/`  | sign-off configuration, locked limits and the pending list      |
 | `doc/`      | datasheet, design notes, design review, failure notes, the crossing and wire-load summaries, and plots |
