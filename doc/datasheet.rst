@@ -786,9 +786,12 @@ reason in the pending list of the sign-off configuration.
      - their term of the noise budget is a kT/C bound (0.02 to 0.05 ps),
        not a .noise run of their devices
    * - crossings
-     - five crossings of the operating ranges stop on a bench guard, and
-       the crossings have not been run with every wire load doubled
-       (Crossings of the operating ranges)
+     - five benches stop on a guard at the crossings of the operating
+       ranges (Crossings of the operating ranges); with every wire load
+       doubled the same stop, bench spacing stops and order_decode reads 7
+       of 8 states at ss devices, 125 C and passives low, and bench model
+       stops at ff devices with passives high (Crossings of the operating
+       ranges, wire loads times 2, revision eb9dfb5)
 
 9. Interface to the phase interpolators
 =======================================

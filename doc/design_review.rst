@@ -685,5 +685,10 @@ out here.
        2.59 ps
    * - DR-40
      - the crossings summary
-     - not run at doubled loads (``signoff/pending``,
-       ``crossings_doubled_loads``)
+     - run at doubled loads (Crossings of the operating ranges, wire loads
+       times 2, ``make crossings WIRE_SCALE=2`` at revision eb9dfb5): the
+       benches that stop at normal loads stop the same way, and two cases
+       change. At ss devices, 0.665 V, 125 C and passives low,
+       order_decode reads 7 of 8 and bench spacing stops on its settling
+       guard; at ff devices with passives high, bench model stops on a
+       d_cosim time reversal. Each stands in ``signoff/pending``.

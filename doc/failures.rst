@@ -762,6 +762,26 @@ The following table lists the failures met with every wire load doubled
      - The master's pull-up stack of all four samplers has two fins
        (revision 2aaee4a). The same copy of the state 0 run then read
        0001 from 1.8 ns on, with m3 at 0.64 V.
+   * - With every wire load doubled, at the crossing of ss devices,
+       0.665 V, 125 C and passives 15 % low, order_decode read 7 of 8
+       states: state 1, expected code 13, read no code (make crossings
+       WIRE_SCALE=2, revision eb9dfb5). At normal loads all 8 decode there.
+     - Not found yet: no run of the sampler nodes was made at this point.
+       The earlier loss of states 0 and 2 at ss with doubled loads (above)
+       came from the samplers' setup.
+     - Not mended: listed in ``signoff/pending``
+       (``crossing_doubled_ss_passives_low_osc``). The named order reads
+       0001 there, and the sequencer retries a state that reads no code as
+       a wrong order.
+   * - At ff devices with passives 15 % high and doubled loads, bench model
+       stopped in its cold start at N = 18: ngspice stepped back in time
+       (5.002 to 5.001 ns), and the Icarus shim of d_cosim refused it
+       (same run).
+     - A rejected time step inside a co-simulated run; the logic cannot go
+       back in time, so the bench stops rather than read on.
+     - Not mended: listed in ``signoff/pending``
+       (``crossing_doubled_ff_passives_high_model``). At normal loads the
+       same run ends, and every model row is met there.
 
 15. Logic through the OpenROAD flow
 ===================================

@@ -156,7 +156,7 @@ read_slang, OpenVAF, the ASAP7 kit in `$PDK_ROOT` and `signoff` installed):
 | `make test` | installs the Debian packages below and passes the measurement tests (pytest) |
 | `make seeds` | runs the pump bench over seeds 1 to 8 at each corner's loop bias, to name the worst seed in `sim/bench_loop.py` |
 | `make ratios` | runs the loop bench at N = 14 and 18 (3.5 and 4.5 GHz) at `CORNER` |
-| `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges (`WIRE_SCALE=2` for the same with every wire load doubled) |
+| `make crossings` | runs the osc, spacing and model benches where the operating ranges cross, outside CI, and writes their summary, Crossings of the operating ranges (`WIRE_SCALE=2` for the same with every wire load doubled, last run at eb9dfb5) |
 | `make doubled` | runs every specification row with every wire load doubled (`signoff run --only spec -D wire_scale=2` into `build/doubled`), outside CI, and writes the summary Every wire load doubled and the row table of the datasheet; `NORMAL` names the normal-load run folder |
 | `make step-check` | runs `BENCH` at `CORNER` at a maximum step of `STEP_PS` (1 ps by default), to compare it with the bench's own step |
 | `make flow` | runs the logic through the kit's OpenROAD flow (bench flow) in `build/flow`, in a fresh work folder |
