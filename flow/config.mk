@@ -33,7 +33,7 @@ export SETUP_SLACK_MARGIN  = 0
 # -----------------------------------------------------------------------------
 # Floorplan and placement
 # -----------------------------------------------------------------------------
-# a few hundred cells: 40 % leaves room for hold buffers and routing
+# about 1,400 cells: 40 % leaves room for hold buffers and routing
 export CORE_UTILIZATION    = 40
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2

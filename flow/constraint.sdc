@@ -8,9 +8,9 @@ current_design pll_ctrl
 # -----------------------------------------------------------------------------
 # ref_clk: the 250 MHz reference
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
-# fb: the divided oscillator, 3.5 GHz / 14 to 4.5 GHz / 18 at lock; the band
-# search can reach 4.9 GHz / 14 = 350 MHz, so 2500 ps (400 MHz) bounds it
-create_clock -name fb -period 2500 [get_ports fb]
+# fb: the divided oscillator, 250 MHz at lock; the highest band's top at ff,
+# 7.13 GHz over 14, is 509 MHz, so 1900 ps (526 MHz) bounds it
+create_clock -name fb -period 1900 [get_ports fb]
 # clock jitter and the tree's spread, a bound for setup and for hold
 set_clock_uncertainty -setup 50 [all_clocks]
 set_clock_uncertainty -hold 10 [all_clocks]
