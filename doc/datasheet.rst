@@ -681,9 +681,9 @@ negative where the row misses.
 
 The flow rows come from the flow bench, the logic through the stock
 OpenROAD flow on asap7, routed, with the slow and fast Liberty corners in
-one run (hand run of revision 1e56e97, ``signoff sim signoff/pll.toml
-flow``). The wire scale does not reach the flow. The following table gives
-them.
+one run (hand run of revision 9c26156, ``signoff sim signoff/pll.toml
+flow``, with fb constrained at 1900 ps). The wire scale does not reach the
+flow. The following table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -699,11 +699,11 @@ them.
      - the detailed router's last pass
    * - setup_slack
      - at least 0 ns
-     - 1.896 ns
-     - slow corner
+     - 1.300 ns
+     - slow corner, fb domain
    * - hold_slack
      - at least 0 ns
-     - 0.0217 ns
+     - 0.0192 ns
      - fast corner, after repair with a 20 ps hold margin
    * - flow_derate
      - at least 5 %

@@ -2112,9 +2112,9 @@ the bench. The following table gives the settings and the reason for each.
      - HOLD_SLACK_MARGIN = 20 ps
      - the repair leaves 20 ps past zero at each corner
    * - clocks
-     - ref_clk 4000 ps; fb 2500 ps; asynchronous to each other
-     - fb reaches 350 MHz at most in the band search (4.9 GHz over 14); only
-       Gray-coded counts and synchronised flags cross
+     - ref_clk 4000 ps; fb 1900 ps; asynchronous to each other
+     - the highest band's top at ff over 14 is 509 MHz (7.13 GHz, osc
+       bench); only Gray-coded counts and synchronised flags cross
    * - uncertainty
      - 50 ps for setup, 10 ps for hold
      - one 50 ps figure for both stopped the clock-tree step (failure
@@ -2134,8 +2134,11 @@ and ``finish__timing__hold__ws``, in ps on this kit, printed in ns); and the
 smaller of the early and late derate in the flow's final constraints. It
 also checks that the finish report's power section names both corners, so
 a run that timed one corner alone cannot pass for one that timed two. The
-following table gives the figures of the hand run of revision 1e56e97
-(``signoff sim signoff/pll.toml flow``), which the sign-off run repeats.
+following table gives the figures of the hand run of revision 9c26156
+(``signoff sim signoff/pll.toml flow``), which the sign-off run repeats. The
+runs of revision 1e56e97 to ee1a173, the release run included, had fb at
+2500 ps and gave 1.896 ns of setup slack, also in the fb domain, and
+0.0217 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -2148,20 +2151,20 @@ following table gives the figures of the hand run of revision 1e56e97
      - 0
      - the router's fifth pass (218, 5, 7, 1, then 0)
    * - worst setup slack
-     - 1.896 ns
-     - slow corner
+     - 1.300 ns
+     - slow corner, fb domain, whose logic closes at 1.67 GHz
    * - worst hold slack
-     - 0.0217 ns
-     - fast corner, ``u_lock.toggle_sample`` to ``u_lock.toggle_last``
-       in the fb domain
+     - 0.0192 ns
+     - fast corner; in the earlier runs ``u_lock.toggle_sample`` to
+       ``u_lock.toggle_last`` in the fb domain
    * - derate
      - 5 %
      - both sides
    * - standard cells, their area
-     - 1,386, 162.4 um2
-     - 60 of them timing-repair buffers
+     - 1,385, 161.9 um2
+     - 59 of them timing-repair buffers
    * - CPU
-     - 4.0 to 4.9 minutes
+     - 4.3 minutes
      - two OpenROAD threads
 
 The flow's ``make lvs`` fails as installed on this machine, so no step

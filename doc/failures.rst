@@ -808,6 +808,15 @@ hand in a scratch work folder).
        the tree's spread between two flops of one clock. The tree step then
        needed 15 hold buffers, and the routed run ended with 21.7 ps of hold
        slack at the fast corner.
+   * - The fb clock was constrained at 2500 ps (400 MHz) in every run up to
+       the release run of revision ee1a173, under the fastest fb: the
+       highest band's top at ff over 14 is 509 MHz (7.13 GHz, osc bench),
+       and band 7's preset at ff over 14 is 411 MHz.
+     - The bound came from a 4.9 GHz top of range, near the ss figure
+       (5.05 GHz), and not from the fastest corner.
+     - fb at 1900 ps (526 MHz), revision 9c26156. The fb logic closes at
+       1.67 GHz at the slow corner and sets the worst setup slack, which
+       moved from 1.896 to 1.300 ns; hold moved from 0.0217 to 0.0192 ns.
    * - A trial with 90 % core utilisation (placement density 0.97), tried
        as a layout slip for the planted faults, stopped in global placement.
      - The core had no room for the cells at that density.

@@ -68,14 +68,15 @@ loads and with every wire load doubled.
 | jitter | at most 4 ps rms | 2.73 ps (tt), 2.93 ps (ss), 2.51 ps (ff), an estimate | model bench, noise budget from kicks and .noise at N = 16, model fitted to the schematic | met |
 | jitter_stretch | at most 3 ps rms | 2.93 ps at ss, as above | as above | met |
 | coupling_gain | no limit | 10.39 dB (tt), 5.96 dB (ss), 14.09 dB (ff), one ring of four cells against twelve | as above | printed |
-| route_violations | 0 | 0 | flow bench, the logic through the stock OpenROAD flow on asap7, routed (release run of ee1a173) | met |
-| setup_slack | at least 0 ns | 1.896 ns (slow corner) | flow bench, worst of the slow and fast Liberty corners, 5 % derate (same run) | met |
-| hold_slack | at least 0 ns | 0.0217 ns (fast corner) | flow bench, as above, repaired with a 20 ps hold margin (same run) | met |
+| route_violations | 0 | 0 | flow bench, the logic through the stock OpenROAD flow on asap7, routed (hand run of 9c26156) | met |
+| setup_slack | at least 0 ns | 1.300 ns (slow corner, fb domain at 1900 ps) | flow bench, worst of the slow and fast Liberty corners, 5 % derate (same run; 1.896 ns in the release run of ee1a173, with fb at 2500 ps) | met |
+| hold_slack | at least 0 ns | 0.0192 ns (fast corner) | flow bench, as above, repaired with a 20 ps hold margin (same run; 0.0217 ns in the release run) | met |
 | flow_derate | at least 5 % | 5 % | flow bench, read from the flow's final constraints (same run) | met |
 
 The release run of revision ee1a173 (`signoff run signoff/pll.toml
---release`, 8 cores) gave every row above to the digits shown, flow rows
-included. Its verdict is SIGNOFF FAIL, because the release bars allow no open
+--release`, 8 cores) gave every row above to the digits shown, the flow's
+slacks as noted in the table (its fb clock was then constrained at 2500 ps,
+under the fastest fb at ff, and revision 9c26156 constrains it at 1900 ps). Its verdict is SIGNOFF FAIL, because the release bars allow no open
 item and phase_spacing is open: 27 of the 28 specification items pass, and
 the faults check passes with all four planted faults caught (section 3).
 phase_spacing has three recorded attempts and an analysis that puts it out
