@@ -2149,7 +2149,8 @@ runs of revision 1e56e97 to ee1a173, the release run included, had fb at
      - Where it binds
    * - route violations
      - 0
-     - the router's fifth pass (218, 5, 7, 1, then 0)
+     - the router's third pass (224, 10, then 0; the runs with fb at
+       2500 ps reached 0 on the fifth pass: 218, 5, 7, 1, 0)
    * - worst setup slack
      - 1.300 ns
      - slow corner, fb domain, whose logic closes at 1.67 GHz
