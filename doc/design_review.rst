@@ -675,6 +675,11 @@ out here.
      - met with 0.49 ps to spare: 14.59 to 19.51 ps at ss, because the
        pump bench's zero-charge offset rises from 15.79 to 19.37 ps; pump
        currents within 0.1 %
+   * - DR-14, DR-44
+     - row static_phase_error at ss in the band the search lands on
+     - not run: both figures are read in band 6; with the bias block's own
+       hold preset the search lands one band lower at ss
+       (``static_phase_error_search_band``)
    * - DR-17, DR-20, DR-21, DR-23, DR-29
      - rows lock_tt, lock_all, lock_settled
      - met: locked at every corner, slope at most 0.079 to 0.072 ps a cycle
