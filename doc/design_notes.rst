@@ -545,18 +545,21 @@ nearest the target at the window middle at N = 14, 16 and 18 (its frequencies
 lie within 0.4 % of the bands' own settled runs, hand runs at tt, ss and ff).
 That is the band where the counting search lands only with vctrl preset at the
 window middle. At ss the bias block's own hold preset lies lower, and the
-search lands one band lower at N = 14 and 16. One gain run in each of the
-picked bands, released near the loop's point, gives the tuning curve from
-three vctrl levels 40 mV apart, kbp and rz from 2 uA into vbp with vctrl held,
-and cbp from the time constant of that step. Bench ``pump_table.sp`` gives
-both pumps' tables at the loop's own bias and ratio, and bench ``timing.sp``
-gives the PFD's delay and reset pulse, the divider's delay and C1. The model
-is then closed on a 40 ps reference step at each N, beside a run without the
-step whose drift is taken off, and the closed-loop transfer is read from the
-output phase at every reference edge. The open loop follows as H / (1 - H), so
-the phase margin includes the PFD's sampling. The linear loop from the same
-fitted values, with a half-period sampling delay, is printed beside it. A
-model run of 1.06 us takes 15 to 23 CPU seconds.
+search lands one band lower at N = 14 and 16 (the controller's search closed
+around tuning tables of the transistor core at ss, with the bias block's
+preset from a transistor run; runs not committed, failure notes, section 13).
+One gain run in each of the picked bands, released near the loop's point,
+gives the tuning curve from three vctrl levels 40 mV apart, kbp and rz from
+2 uA into vbp with vctrl held, and cbp from the time constant of that step.
+Bench ``pump_table.sp`` gives both pumps' tables at the loop's own bias and
+ratio, and bench ``timing.sp`` gives the PFD's delay and reset pulse, the
+divider's delay and C1. The model is then closed on a 40 ps reference step at
+each N, beside a run without the step whose drift is taken off, and the
+closed-loop transfer is read from the output phase at every reference edge.
+The open loop follows as H / (1 - H), so the phase margin includes the PFD's
+sampling. The linear loop from the same fitted values, with a half-period
+sampling delay, is printed beside it. A model run of 1.06 us takes 15 to 23
+CPU seconds.
 
 The first model runs (hand runs of bench model before the reference below)
 gave 8.8 to 9.2 MHz at tt and 5.8 to 6.4 MHz at ss, because the pumps copied

@@ -737,12 +737,14 @@ schematic, at the loop's bias of the fresh-clone CI run of revision 8d70bf8.
        the next fresh-clone run passed.
    * - The static phase error at ss, its margin and its doubled-load
        figure were read in band 6 at N = 16, a band in which the chip does
-       not lock at ss. A reading of the bias block against the band search,
-       with runs of the PFD and both pumps at each band's lock point (decks
-       not committed), found that the search with the bias block's own hold
-       preset lands one band lower at ss, at N = 14 and 16, and that vctrl
-       then locks lower in the pumps' window, where the sink's compliance
-       adds charge and the error is larger.
+       not lock at ss. A reading of the bias block against the band search
+       found, from a transistor run of the hold preset, the controller's
+       search closed around tuning tables of the transistor core at ss, and
+       runs of the PFD and both pumps at each band's lock point (decks not
+       committed), that the search with the bias block's own hold preset
+       lands one band lower at ss, at N = 14 and 16, and that vctrl then
+       locks lower in the pumps' window, where the sink's compliance adds
+       charge and the error is larger.
      - The hold preset is the ratio of the bias block's two switch paths,
        not the window divider, and at ss it settles below vdd/2. Benches
        model, loop and step pick the band nearest the target from a sweep
